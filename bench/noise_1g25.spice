@@ -1,0 +1,32 @@
+noise_1g25: input-referred noise, 10 mhz to 1.25 ghz, at the last ctle stage, 1.25 gb/s setting
+.include design/tia.spice
+.include design/offset_loop.spice
+.include design/viello.spice
+.include bench/photodiode.spice
+.include bench/sampler_load.spice
+
+* mean photocurrent of the 40 uapp binding input, 24.4 ua at 51 ma/w
+vdd vdd 0 {vdd}
+vpd vpd 0 {vdd}
+vsampler vdds 0 {vdd}
+vrate rate_drive 0 0
+rrate rate_drive rate 1k
+vlight light 0 dc 0.4793 ac 1
+
+xpd light pd vpd photodiode
+xdut vdd 0 vpd pd rate outp outn viello
+xload vdds 0 outp outn sampler_load
+
+.control
+op
+ac lin 1 112e6 112e6
+let zt = abs((v(xdut.xchain.ctle_outp) - v(xdut.xchain.ctle_outn)) / i(v.xpd.vsense))
+let zt_kohm = zt / 1e3
+echo "zt_kohm = $&zt_kohm"
+set zt_ohm = "$&zt"
+noise v(xdut.xchain.ctle_outp, xdut.xchain.ctle_outn) vlight dec 50 10e6 1.25e9
+setplot noise2
+let irn_ua = onoise_total / $zt_ohm * 1e6
+echo "irn_ua = $&irn_ua"
+.endc
+.end

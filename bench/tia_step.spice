@@ -1,0 +1,48 @@
+tia_step: main and replica step response through the photodiode junction and the dummy
+
+.include design/tia.spice
+.include design/offset_loop.spice
+.include design/viello.spice
+.include bench/photodiode.spice
+.include bench/sampler_load.spice
+
+vdd vdd 0 {vdd}
+vsampler vdds 0 {vdd}
+vrate rate_drive 0 {rate*vdd}
+rrate rate_drive rate 1k
+
+* vpd ramp: 2 uA through 480 fF from 3 ns to 13 ns
+vpd vpd 0 pwl(0 {vdd} 3n {vdd} 13n {vdd+2u/480f*10n})
+
+* the receiver, dark, its tia loaded by the ctle
+vlight light 0 0
+xpd light pd vpd photodiode
+xdut vdd 0 vpd pd rate outp outn viello
+xload vdds 0 outp outn sampler_load
+
+.control
+set num_threads=1
+save v(xdut.xchain.tia_out) v(xdut.xchain.xtia.rout)
+tran 2p 16n
+let mb = (time ge 1n) and (time le 3n)
+let mr = (time ge 3n) and (time le 13n)
+let mf = (time ge 12.5n) and (time le 13n)
+let v0 = mean(v(xdut.xchain.tia_out)*mb)/mean(mb)
+let vf = mean(v(xdut.xchain.tia_out)*mf)/mean(mf)
+let vpk = vecmin(v(xdut.xchain.tia_out) + (1-mr)*2)
+let r0 = mean(v(xdut.xchain.xtia.rout)*mb)/mean(mb)
+let rf = mean(v(xdut.xchain.xtia.rout)*mf)/mean(mf)
+let rpk = vecmin(v(xdut.xchain.xtia.rout) + (1-mr)*2)
+let ov = ((v0 - vpk) - (v0 - vf)) / (v0 - vf) * 100
+let rov = ((r0 - rpk) - (r0 - rf)) / (r0 - rf) * 100
+if ov < 0
+  let ov = 0
+end
+if rov < 0
+  let rov = 0
+end
+echo "overshoot_pct = $&ov"
+echo "ref_overshoot_pct = $&rov"
+.endc
+
+.end

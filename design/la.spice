@@ -1,0 +1,63 @@
+.subckt la vdd vss inp inn outp outn iref
+* wire loads at 0.1 fF/um
+cw_iref iref vss 6f $ 60 um to the tail gates
+cw_o1p o1p vss 2f $ 20 um
+cw_o1n o1n vss 2f $ 20 um
+cw_o2p o2p vss 2f $ 20 um
+cw_o2n o2n vss 2f $ 20 um
+cw_t1 t1 vss 1f $ 10 um
+cw_t2 t2 vss 1f $ 10 um
+cw_t3 t3 vss 1f $ 10 um
+cw_vg3 vg3 vss 4f $ 40 um
+cw_yr yr vss 2f $ 20 um
+cw_tap tap vss 2f $ 20 um
+cw_pr pr vss 1f $ 10 um
+cw_pb pb vss 1f $ 10 um
+cw_da da vss 1f $ 10 um
+cw_tota tota vss 1f $ 10 um
+
+* reference
+xmref iref iref vss vss sg13_lv_nmos w=20u l=0.5u ng=4 $ 50 uA at 2.5 uA/um, low vdsat for the tails
+
+* stage 1
+xt1 t1 iref vss vss sg13_lv_nmos w=280u l=0.5u ng=56 $ 700 uA
+xm1p o1n inp t1 vss sg13_lv_nmos w=30u l=0.13u ng=6 $ 12 uA/um
+xm1n o1p inn t1 vss sg13_lv_nmos w=30u l=0.13u ng=6 $ 12 uA/um
+xrl1p vdd o1p vss rppd w=1u l=2.5u $ 700 ohm, 0.49 V swing
+xrl1n vdd o1n vss rppd w=1u l=2.5u $ 700 ohm, 0.49 V swing
+
+* stage 2
+xt2 t2 iref vss vss sg13_lv_nmos w=200u l=0.5u ng=40 $ 500 uA
+xm2p o2n o1p t2 vss sg13_lv_nmos w=20u l=0.13u ng=6 $ 12 uA/um
+xm2n o2p o1n t2 vss sg13_lv_nmos w=20u l=0.13u ng=6 $ 12 uA/um
+xrl2p vdd o2p vss rppd w=1u l=3.5u $ 970 ohm, 0.49 V swing
+xrl2n vdd o2n vss rppd w=1u l=3.5u $ 970 ohm, 0.49 V swing
+
+* stage 3, tail set by the swing replica
+xt3 t3 vg3 vss vss sg13_lv_nmos w=152u l=0.5u ng=16 $ 8 times the replica
+xm3p outn o2p t3 vss sg13_lv_nmos w=12u l=0.13u ng=4 $ small input load on stage 2
+xm3n outp o2n t3 vss sg13_lv_nmos w=12u l=0.13u ng=4 $ small input load on stage 2
+xrl3p vdd outp vss rppd w=4u l=11.2u $ 740 ohm unit of the replica
+xrl3n vdd outn vss rppd w=4u l=11.2u $ 740 ohm unit of the replica
+
+* swing replica, i*r held at 0.24 vdd
+xmr pr vg3 vss vss sg13_lv_nmos w=19u l=0.5u ng=2
+xpr1 pr pr vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xpr2 yr pr vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xrr1 yr r1 vss rppd w=2u l=11.2u $ four units in series are 8 times the load
+xrr2 r1 r2 vss rppd w=2u l=11.2u
+xrr3 r2 r3 vss rppd w=2u l=11.2u
+xrr4 r3 vss vss rppd w=2u l=11.2u
+xrda vdd tap vss rppd w=1u l=159u $ divider 54 k, 0.24 vdd at the tap
+xrdb tap vss vss rppd w=1u l=50u
+
+* replica amplifier
+xnb1 pb iref vss vss sg13_lv_nmos w=4u l=0.5u $ 10 uA, low gm keeps the loop slow
+xpb pb pb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xto tota pb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ 10 uA tail
+xoa da tap tota vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ pmos pair for inputs near 0.3 V
+xob vg3 yr tota vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xna da da vss vss sg13_lv_nmos w=2u l=1u
+xnb vg3 da vss vss sg13_lv_nmos w=2u l=1u
+xcc vg3 vss cap_cmim w=36.5u l=36.5u $ 2 pF, dominant pole, unity gain near 30 MHz
+.ends

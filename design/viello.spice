@@ -1,0 +1,30 @@
+* wire loads at 0.1 fF/um, lengths from the floorplan estimate beside each
+
+.subckt viello vdd vss vpd pd rate outp outn
+xchain vdd vss vpd pd rate outp outn vcan vcan viello_chain
+.ends
+
+* the chain with the cancellation node in two parts, ota side and sink side, so that a testbench can break the loop
+.subckt viello_chain vdd vss vpd pd rate outp outn vcan_ota vcan
+
+xbias vdd vss iref_tia iref_ctle iref_ota iref_la bias
+xtia vdd vss vpd rate pd tia_out tia_ref vcan iref_tia tia
+xctle vdd vss rate tia_ref tia_out ctle_outp ctle_outn iref_ctle ctle
+xla vdd vss ctle_outp ctle_outn outp outn iref_la la
+xloop vdd vss outp outn vcan_ota iref_ota offset_loop
+
+cw_pd pd vss 3f $ 30 um from the photodiode
+cw_tia_out tia_out vss 6f $ 60 um
+cw_tia_ref tia_ref vss 6f $ 60 um
+cw_ctle_outp ctle_outp vss 4f $ 40 um
+cw_ctle_outn ctle_outn vss 4f $ 40 um
+cw_outp outp vss 15f $ 150 um to the sampler and the sense divider
+cw_outn outn vss 15f $ 150 um
+cw_vcan vcan vss 15f $ 150 um from the offset loop
+cw_iref_tia iref_tia vss 20f $ 200 um bias lines
+cw_iref_ctle iref_ctle vss 20f
+cw_iref_ota iref_ota vss 20f
+cw_iref_la iref_la vss 20f
+cw_rate rate vss 30f $ 300 um from the pad
+
+.ends

@@ -1,0 +1,61 @@
+"""Unity-gain frequency and phase margin of a loop broken for AC, from the injected and returned signals."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from model.record import RecordError, fail, read
+
+
+NOT_REGULATING = -180.0
+
+
+def margin(freq, gain):
+    """(ugf in Hz, phase margin in degrees) of the loop gain, positive real at DC for negative feedback.
+
+    A loop that does not regulate at its lowest frequency, where its gain is not above 1 with a
+    positive real part (the wrong sign, or an amplifier at its rail), has no margin to read: its ugf
+    is None and its margin NOT_REGULATING, the phase of a loop inverted at DC.
+    """
+    if len(freq) < 10:
+        raise RecordError(f"only {len(freq)} frequencies")
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1 or gain[0].real <= 0:
+        return None, NOT_REGULATING
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0:
+        raise RecordError(f"the loop gain is still {magnitude[-1]:.3g} at {freq[-1]:.3g} Hz")
+    cross = below[0]
+    phase = np.unwrap(np.angle(gain))
+    # log-log interpolation of the crossing
+    x0, x1 = np.log(freq[cross - 1]), np.log(freq[cross])
+    y0, y1 = np.log(magnitude[cross - 1]), np.log(magnitude[cross])
+    share = y0 / (y0 - y1)
+    ugf = np.exp(x0 + share * (x1 - x0))
+    phase_at = phase[cross - 1] + share * (phase[cross] - phase[cross - 1])
+    return ugf, 180 + np.degrees(phase_at)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("record", nargs="?", help="wrdata record with columns frequency, re and im of the loop gain (default: loop.txt in $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    record = args.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "loop.txt")
+    try:
+        data = read(record, ["frequency", "loop_re", "loop_im"])
+        gain = data[:, 1] + 1j * data[:, 2]
+        ugf, pm = margin(data[:, 0], gain)
+    except RecordError as error:
+        fail(str(error))
+    if ugf is None:
+        print(f"note: the loop does not regulate: its gain is {gain[0].real:.3g}{gain[0].imag:+.3g}j at {data[0, 0]:.3g} Hz", file=sys.stderr)
+    else:
+        print(f"ugf_khz = {ugf / 1e3:.4g}")
+    print(f"pm_deg = {pm:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
