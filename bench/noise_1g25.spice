@@ -15,6 +15,9 @@ vlight light 0 dc 0.4793 ac 1
 
 xpd light pd vpd photodiode
 xdut vdd 0 vpd pd rate outp outn viello
+
+* a start for the operating point near the balanced loop, which the solver misses at some corners
+.nodeset v(outp)=1 v(outn)=1 v(xdut.vcan)=0.6 v(xdut.xchain.tia_out)=0.73 v(xdut.xchain.tia_ref)=0.73
 xload vdds 0 outp outn sampler_load
 
 .control

@@ -18,6 +18,9 @@ vpd vpd 0 pwl(0 {vdd} 3n {vdd} 13n {vdd+2u/480f*10n})
 vlight light 0 0
 xpd light pd vpd photodiode
 xdut vdd 0 vpd pd rate outp outn viello
+
+* a start for the operating point near the balanced loop, which the solver misses at some corners
+.nodeset v(outp)=1 v(outn)=1 v(xdut.vcan)=0.6 v(xdut.xchain.tia_out)=0.73 v(xdut.xchain.tia_ref)=0.73
 xload vdds 0 outp outn sampler_load
 
 .control

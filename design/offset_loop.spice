@@ -26,16 +26,16 @@ xrln mn inn vss rppd w=2u l=106u $ unit
 xclp inp vss cap_cmim w=16u l=16u $ 0.38 pF
 xcln inn vss cap_cmim w=16u l=16u $ 0.38 pF
 
-* first stage, 4.7 nA a side at tt
+* first stage, 23 nA a side at tt
 xpair vss inp inn d1 d2 tail ota_pair
-xm3a d1 d2 s3a vdd sg13_lv_pmos w=0.5u l=10u $ stack of four, l = 40 um in all, vsg near vsg of xm6
-xm3b s3a d2 s3b vdd sg13_lv_pmos w=0.5u l=10u $ stack
-xm3c s3b d2 s3c vdd sg13_lv_pmos w=0.5u l=10u $ stack
-xm3d s3c d2 vdd vdd sg13_lv_pmos w=0.5u l=10u $ stack
-xm4a d2 d2 s4a vdd sg13_lv_pmos w=0.5u l=10u $ stack of four, matched to xm3
-xm4b s4a d2 s4b vdd sg13_lv_pmos w=0.5u l=10u $ stack
-xm4c s4b d2 s4c vdd sg13_lv_pmos w=0.5u l=10u $ stack
-xm4d s4c d2 vdd vdd sg13_lv_pmos w=0.5u l=10u $ stack
+xm3a d1 d2 s3a vdd sg13_lv_pmos w=2.5u l=10u $ stack of four, l = 40 um in all, vsg near vsg of xm6
+xm3b s3a d2 s3b vdd sg13_lv_pmos w=2.5u l=10u $ stack
+xm3c s3b d2 s3c vdd sg13_lv_pmos w=2.5u l=10u $ stack
+xm3d s3c d2 vdd vdd sg13_lv_pmos w=2.5u l=10u $ stack
+xm4a d2 d2 s4a vdd sg13_lv_pmos w=2.5u l=10u $ stack of four, matched to xm3
+xm4b s4a d2 s4b vdd sg13_lv_pmos w=2.5u l=10u $ stack
+xm4c s4b d2 s4c vdd sg13_lv_pmos w=2.5u l=10u $ stack
+xm4d s4c d2 vdd vdd sg13_lv_pmos w=2.5u l=10u $ stack
 xcd2 d2 vdd cap_cmim w=68u l=68u $ 6.9 pF, mirror doublet near 1 kHz, below every ugf
 
 * bias from iref
@@ -44,14 +44,14 @@ xmb pb iref vss vss sg13_lv_nmos w=1u l=2u ng=1 $ one unit, 1 uA
 xmpd pb pb vdd vdd sg13_lv_pmos w=50u l=4u ng=50 $ 50 units of 20 nA
 xmpc nb pb vdd vdd sg13_lv_pmos w=1u l=4u ng=1 $ one unit, 20 nA
 xmnd nb nb vss vss sg13_lv_nmos w=3u l=10u ng=3 $ 3 units
-xmt tail nb vss vss sg13_lv_nmos w=1u l=10u ng=1 $ one unit, tail 7 to 10 nA
+xmt tail nb vss vss sg13_lv_nmos w=5u l=10u ng=5 $ five units, tail 35 to 50 nA
 xrb iref vbf vss rppd w=0.5u l=100u $ 52 kohm, filters the sink gate
 xcb vbf vss cap_cmim w=52u l=52u $ 4 pF, 760 kHz
 
 * second stage and miller capacitor
 xm6 o d1 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=20 $ 50 uA, gm 1.2 mS for noise
 xm7 o vbf vss vss sg13_lv_nmos w=50u l=2u ng=50 $ 50 units, 50 uA
-xcc d1 o cap_cmim w=73u l=73u $ 8 pF, ota gbw 2.3 kHz
+xcc d1 o cap_cmim w=73u l=73u $ 8 pF, ota gbw 11 kHz
 
 * output filter, 0.8 MHz
 xrf o vcan vss rppd w=2u l=30u $ 3.9 kohm

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model import runlog
 from model.record import RecordError, fail, read
 
 PHASES = 64
@@ -38,7 +39,7 @@ def measure(time, volts, stimulus):
     tail = len(bits) - first - count
     if tail < 1:
         raise RecordError("the stimulus has no bits after the measured ones")
-    last_needed = start + (first + count + tail) * ui
+    last_needed = start + (first + count - 1 + tail) * ui
     if time[0] > start + first * ui or time[-1] < last_needed:
         raise RecordError(f"the record spans {time[0]:.3e} to {time[-1]:.3e} s and must reach {last_needed:.3e} s")
     if len(time) < 4 * (first + count):
@@ -81,6 +82,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     record = args.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "eye.txt")
     try:
+        if args.record is None:
+            runlog.check()
         stimulus = json.loads(Path(args.stimulus).read_text())
         data = read(record, ["time", "vdiff"])
         figures = measure(data[:, 0], data[:, 1], stimulus)

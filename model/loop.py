@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+from model import runlog
 from model.record import RecordError, fail, read
 
 
@@ -44,6 +45,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     record = args.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "loop.txt")
     try:
+        if args.record is None:
+            runlog.check()
         data = read(record, ["frequency", "loop_re", "loop_im"])
         gain = data[:, 1] + 1j * data[:, 2]
         ugf, pm = margin(data[:, 0], gain)
