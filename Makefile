@@ -3,7 +3,7 @@ STIM := build/stim
 
 stimuli := $(STIM)/prbs7_2g5.spice $(STIM)/prbs7_1g25.spice $(STIM)/prbs7_3g2.spice
 
-.PHONY: all test eye signoff clean
+.PHONY: all test eye plots signoff clean
 
 all: $(stimuli)
 
@@ -21,6 +21,11 @@ test: all
 
 eye: all
 	signoff sim signoff/viello.toml eye_2g5 --corner tt
+
+# the datasheet's eye diagram, from the typical 2.5 Gb/s run
+plots: eye
+	$(PYTHON) doc/plot_eye.py $(STIM)/prbs7_2g5.json build/signoff/viello.sim.eye_2g5/spec/eye_2g5/tt/eye.txt \
+		doc/eye_2g5_tt.png --title "2.5 Gb/s, 80 uApp PRBS7, tt, schematic"
 
 signoff: all
 	signoff run signoff/viello.toml

@@ -1,0 +1,138 @@
+Design failures
+===============
+
+Each failure met while the first cut of the receiver was designed, with its cause and its fix. The
+block runs were made in scratch decks on the kit's corner models; the chain runs are the project's
+benches through ``signoff sim``.
+
+TIA
+---
+
+Bandwidth 1.375 GHz at tt in the 2.5 Gb/s mode
+   The gate-drain capacitance of a 64 um input device (about 38 fF) sits across the feedback
+   resistor and adds to the input pole. The input device was narrowed to 48 um, the bleed was
+   lengthened to 0.5 um for output resistance, and RD was raised to 800 Ohm. The bandwidth is now
+   1.48 GHz.
+
+Rate switch too resistive
+   A 16 um PMOS in the transmission gate measured 513 Ohm at tt and 690 Ohm at ss_hot, because its
+   n-well sits at vdd while its terminals are near 0.7 V. It was widened to 32 um and the switched
+   rsil branch was shortened by the switch's typical 230 Ohm.
+
+Cancellation sink short of range at ss_hot
+   A 5/1 um sink carried only 171 uA with its gate at vdd - 0.3 V at ss_hot, because it had been
+   sized at ss_cold only. It is now 8/1 um and carries 220 uA under 0.73 V at every corner.
+
+Replica standing current low
+   The standing sink gave 8.7 uA instead of 11 uA, from narrow-width effects against a 10 um
+   diode. The diode and the sink now share 2.2 um fingers.
+
+Bleed out of saturation at ss_hot in the 1.25 Gb/s mode
+   The standing current through 2.4 kOhm lifts the output, and the bleed's saturation voltage is
+   larger when hot, which left 13 mV of margin. The bleed was widened from 250 to 320 um and the
+   standing current reduced from 28 to 23 uA main-equivalent. The margin is now 59 mV.
+
+Low-frequency tail on the step
+   The bleed's gate-drain capacitance coupled the output onto vbl and added 1.4% of
+   transimpedance below 3 MHz. The vbl capacitor was raised from 1 to 2 pF.
+
+CTLE and LA
+-----------
+
+Swing replica eight times too large
+   The rppd length was given as the total with bends, while ``l`` is per segment, so the LA's last
+   stage was starved. The replica is now four series units of the load's length.
+
+LA last tail out of saturation
+   At 75 uA/um the tail sat 30 to 70 mV below saturation at ss_cold and ss_hot. The tail and its
+   replica now run at 2.5 uA/um.
+
+LA swing 399 mVpp at ss_cold
+   The tail-to-replica ratio was 7.5 instead of 8 (unequal drain voltages), and the replica
+   amplifier's offset added to it. The swing reference was raised from 0.216 to 0.24 of vdd, which
+   gives 428 mVpp into the sampler load.
+
+Swing replica loop with 23 to 52 deg of margin
+   Its unity-gain frequency was 130 to 320 MHz, too close to the pole at the replica node. The
+   amplifier tail was cut to 10 uA and a 2 pF capacitor added.
+
+CTLE rate switches too resistive at ss_hot
+   At 464 Ohm (NMOS, 4 um) and 360 Ohm (PMOS, 8 um) the switched capacitors' corners fell to 2.6
+   and 1.9 GHz, near the band. Both switches are now 16 um wide.
+
+CTLE dominating the noise
+   The first stage, with a gain under 1 and 2.1 mS, was 65% of the front end's noise and gave
+   1.03 uA at tt in the 2.5 Gb/s mode. Its current and width were doubled at the same load, which
+   brings the front end to 0.78 uA.
+
+Offset loop and bias
+--------------------
+
+Pair drain in triode, 12 mV of systematic offset
+   A single 100 um PMOS finger lies outside the model's range of widths and gave a wrong gate
+   voltage. The mirror devices are now fingers of 10 um or less.
+
+2 mV of systematic offset
+   The long NMOS pair in weak inversion has an intrinsic gain near 48, so a 90 mV difference
+   between the two drains mattered. The load's source-gate voltage was matched to that of the
+   second stage with stacks of four long devices.
+
+vcan noise 1.66 nV per root hertz at 10 MHz
+   The nulling resistor, an unfiltered reference path and a 2 MHz output pole each added noise.
+   The resistor was removed (its zero lies far above the loop's unity-gain frequency), the sink
+   gate bias was filtered, and the output pole was lowered to about 0.8 MHz.
+
+Pair offset 3 mV at 3 sigma
+   30 um2 a device gave exactly 3 mV. The devices are now 40 um2.
+
+Bias stuck at zero at ss_cold
+   The constant-gm core has a zero-current state and stayed in it at ss_cold. A start-up branch
+   was added, which draws 1 to 2.7 uA once the core runs.
+
+Whole chain
+-----------
+
+Closed-loop operating point not found at ss_cold
+   With the OTA's input pair at 4.7 nA a side (about 3 nA at ss_cold, where the reference current
+   is 40% low), ngspice's gmin and source stepping failed for the oc_loop bench at 150 uA in the
+   1.25 Gb/s mode and for 4 of 30 mismatch samples of the offset bench. ngspice then fell back to
+   a transient operating point that stopped far from balance (vcan 5 mV on one side of the holding
+   inductor and 0.61 V on the other). Retrying with other gmin step factors and pivot thresholds
+   moved the failures between cases without removing them. Three changes fixed it: the OTA's
+   first stage runs five times the current (23 nA a side) with its load stacks five times wider,
+   so that the systematic offset stays as designed; every run adds a 1e-12 S shunt from each node
+   to ground (``gshunt``), which gives the nodes held only by leakage, such as the plates of the
+   switched capacitors, a definite voltage; and the chain benches start the solver near the
+   balanced loop with ``.nodeset``. Every run whose log shows a transient operating point is now
+   refused by its post script. All 16 oc_loop cases and all 240 offset samples converge.
+
+A loop of the wrong sign gave no margin at all
+   With the OTA inputs swapped the operating point rails instead of balancing, so the returned
+   loop gain is near zero and has no crossing. The loop measurement now reads such a loop as not
+   regulating and prints -180 deg, which fails the row at every corner.
+
+3.2 Gb/s record judged too short
+   The eye measurement asked the record to reach the end of the stimulus, which the rounded stop
+   time missed by a fraction of a picosecond. It now asks only for the last instant that it
+   samples.
+
+Departures from the plan
+------------------------
+
+These are not failures of a row, and each is a first-cut result that the next work may revisit.
+
+- The LA gives 17.6 dB at tt against the planned 26 dB. Each stage's gain is limited by headroom
+  at ss_hot and by the output common mode near vdd. The eyes stay limited at every corner (379 mV
+  or more at 2.5 Gb/s), so no row depends on it.
+- The replica TIA is an exact half-scale copy, so its input dummy is 240 fF rather than 480 fF.
+  The same vpd step then gives the same step at both outputs, as measured by ``tia_step``.
+- The TIA's 1.25 Gb/s bandwidth is 0.75 GHz against about 0.8 GHz, because only the feedback
+  resistor changes between modes.
+- The constant-gm reference moves from -40% (ss_cold) to +3% (ss_hot) of 50 uA, not the expected
+  -30% to +40%.
+- The OTA input devices are 40 um2 rather than 30 um2, for 3 sigma under 3 mV.
+- The offset loop's unity-gain frequency is 7 to 160 kHz, far below the 1 MHz allowed, and the
+  loop takes about 56 pF of MIM capacitance, 37 pF of it for vcan noise.
+- The 2.5 Gb/s front end peaks 1.9 dB at ss_hot against the 1.5 dB flatness budget in the
+  CTLE's own scratch runs with a behavioural TIA; the eye rows at ss_hot are met.
+- The supply takes 9.6 mW at tt against a planned 16 mW.

@@ -1,0 +1,86 @@
+# Viello
+
+Viello is the optical receiver front end of a hybrid fiber-wireless backhaul chip. It converts the
+photocurrent of an on-chip p-well/deep n-well photodiode into limited differential NRZ data for a
+sampler, at 1.25 or 2.5 Gb/s selected by the static pin `rate`. It is designed at transistor level
+in IHP SG13G2 with the 1.2 V sg13_lv MOS devices, rsil and rppd resistors and cap_cmim capacitors,
+and runs from 1.08 to 1.32 V over -40 to 85 C.
+
+```
+          vpd                                                         outp/outn
+           |                                                              ^
+ light -> [photodiode] --pd--> tia (main)  --out--> ctle    --> la -------+--> sampler
+                                tia (replica) --ref--> 3 stages   3 CML    |
+                                  ^                                        |
+                                  | vcan (sink at the tia input)           |
+                                  +------------- offset_loop <-------------+
+                                                 divider, rc, miller ota
+          bias: constant gm with start-up, one reference current to each block
+```
+
+The shunt-feedback TIA inverts, so its output drives the CTLE's negative input and the replica's
+low-passed output the positive one. The three source-degenerated CTLE stages rise 5 to 10 dB per
+decade and equalize the slow diffusion tail of the photodiode, with a degeneration setting for each
+rate. The offset loop senses the LA output and sinks the mean photocurrent at the TIA input, which
+also removes the offsets of the chain. Light makes `outp - outn` positive.
+
+## Results
+
+Every figure below was made by `signoff run signoff/viello.toml` (the CI run) on the schematic
+netlists with estimated wire loads, at the corners tt, ss_cold, ss_hot and ff_cold. No layout is
+drawn yet, so no figure is extracted, and the model rows have no figure yet. The binding eye and
+noise rows of the specification ask for the core extracted, so the layout of the core stays open
+in `signoff/pending` and these rows are signed off only once it is drawn and extracted.
+
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| function_2g5, function_2g5_tt | 0 errors | 0 errors | every corner | schematic |
+| function_1g25, function_1g25_tt | 0 errors | 0 errors | every corner | schematic |
+| eye_2g5_height | at least 200 mV | 379 mV | ss_cold | schematic |
+| eye_2g5_width | at least 0.6 UI | 0.853 UI | ss_hot | schematic |
+| eye_1g25_height | at least 200 mV | 405 mV | ss_cold | schematic |
+| eye_1g25_width | at least 0.6 UI | 0.931 UI | ss_hot | schematic |
+| noise_2g5 | at most 1.2 uA rms | 0.796 uA rms | ff_cold | schematic, .noise |
+| noise_1g25 | at most 0.7 uA rms | 0.255 uA rms | tt | schematic, .noise |
+| offset | within 2 uA, 3 sigma | -0.79 uA | ss_cold, 2.5 Gb/s, 30 samples | schematic, mismatch |
+| power_2g5 | at most 36 mW | 9.62 mW | tt | schematic |
+| tia_stability | at most 10% | 4.96% | ff_cold, 2.5 Gb/s | schematic |
+| replica_stability | at most 10% | 6.13% | ff_cold, 2.5 Gb/s | schematic |
+| oc_loop_stability | at least 60 deg | 69.95 deg | ss_cold, dark, 2.5 Gb/s | schematic |
+| bias_startup | at most 5 us | 0.30 us | ss_cold, 1 us ramp | schematic |
+| sensitivity_2g5 | at most 80 uApp | not built | | model |
+| model_agreement | at most 10% | not built | | model |
+| eye_3g2_height (stretch) | at least 200 mV | 267 mV | ss_cold | schematic |
+| eye_3g2_width (stretch) | at least 0.6 UI | 0.78 UI | ss_hot | schematic |
+| sensitivity_2g5_stretch | at most 50 uApp | not built | | model |
+
+The datasheet is `doc/datasheet.rst`. The design review of the plan is `doc/design_review.rst`,
+and the failures met while designing are in `doc/failures.rst`.
+
+## Use
+
+The project needs the sign-off command `signoff`, installed on the design machine, together with
+ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` judges every bench against the
+specification's limits. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`.
+
+With the Python packages of `requirements.txt` installed (numpy, pytest, matplotlib):
+
+```
+make eye     # builds the stimuli and runs the 2.5 Gb/s eye at tt
+make test    # tests of the stimulus and measurement code, and of the photodiode model
+```
+
+`make signoff` runs the whole sign-off, and `.ci/run` does everything that CI does. One bench at
+one corner runs with `signoff sim signoff/viello.toml BENCH --corner CORNER`.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| design | one subcircuit a file: tia_core, tia, ctle, ota_pair, offset_loop, la, bias and the top viello |
+| bench | the testbenches and the bench fixtures (photodiode model, sampler load) |
+| model | stimulus generator and the measurements that the benches' post scripts run |
+| signoff | the sign-off configuration, the specification's limits and the open items |
+| tests | tests of the model code, their cases and the planted faults |
+| doc | datasheet, design review and failure log |
