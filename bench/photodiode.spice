@@ -1,4 +1,4 @@
-* p-well/deep n-well photodiode: 51 mA/W, 480 fF, -3 dB at 500 MHz with a diffusion tail
+* bench model of the p-well/deep n-well photodiode, an rc ladder for its diffusion tail
 * 1 V at light stands for 1 mW of light
 
 .subckt photodiode light anode cathode

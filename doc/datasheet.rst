@@ -56,15 +56,19 @@ Operation
    * - Input-referred noise, tt / worst
      - 0.78 / 0.80 uA rms (ff_cold), 10 MHz to 2.5 GHz
      - 0.25 / 0.25 uA rms, 10 MHz to 1.25 GHz
-   * - Offset after cancellation, 3 sigma of 30 samples, worst corner
-     - 0.79 uA (ss_cold)
-     - 0.37 uA (ss_cold)
-   * - Offset loop unity gain, dark to 150 uA mean
-     - 7 to 80 kHz, margin 70 deg or more
-     - 12 to 160 kHz, margin 70 deg or more
+   * - Offset after cancellation, mean and 3 sigma of 30 samples, tt
+     - -0.50 to 0.31 uA
+     - -0.25 to 0.15 uA
+   * - Offset loop unity gain, dark to 150 uA mean, every corner
+     - 6.8 to 79 kHz, margin 69.9 deg or more
+     - 11.5 to 160 kHz, margin 70.7 deg or more
    * - Supply power, tt
      - 9.6 mW
      - 9.6 mW
+
+The offset figures at the other corners come from ``signoff sim signoff/viello.toml offset``
+with the same 30 samples, and reach 0.79 uA at ss_cold in the 2.5 Gb/s mode. The unity-gain
+frequencies come from ``signoff sim signoff/viello.toml oc_loop`` at each corner.
 
 The input range of the cancellation loop runs from dark to a mean photocurrent of 150 uA, which is
 about 250 uApp at 10 dB extinction. The supply power is 5.2 mW at ss_cold and 12.0 mW at ff_cold.

@@ -104,7 +104,7 @@ Closed-loop operating point not found at ss_cold
    to ground (``gshunt``), which gives the nodes held only by leakage, such as the plates of the
    switched capacitors, a definite voltage; and the chain benches start the solver near the
    balanced loop with ``.nodeset``. Every run whose log shows a transient operating point is now
-   refused by its post script. All 16 oc_loop cases and all 240 offset samples converge.
+   refused by its post script. All 16 oc_loop cases and all 240 offset samples (30 for each rate at each corner) converge in the runs of ``signoff sim`` at each corner.
 
 A loop of the wrong sign gave no margin at all
    With the OTA inputs swapped the operating point rails instead of balancing, so the returned

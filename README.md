@@ -30,7 +30,10 @@ Every figure below was made by `signoff run signoff/viello.toml` (the CI run) on
 netlists with estimated wire loads, at the corners tt, ss_cold, ss_hot and ff_cold. No layout is
 drawn yet, so no figure is extracted, and the model rows have no figure yet. The binding eye and
 noise rows of the specification ask for the core extracted, so the layout of the core stays open
-in `signoff/pending` and these rows are signed off only once it is drawn and extracted.
+in `signoff/pending` and these rows are signed off only once it is drawn and extracted. The CI run
+draws the offset row's mismatch samples at tt only; the same 30 samples at the other corners, run
+with `signoff sim signoff/viello.toml offset --corner CORNER`, give at most 0.79 uA (ss_cold,
+2.5 Gb/s).
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -42,7 +45,7 @@ in `signoff/pending` and these rows are signed off only once it is drawn and ext
 | eye_1g25_width | at least 0.6 UI | 0.931 UI | ss_hot | schematic |
 | noise_2g5 | at most 1.2 uA rms | 0.796 uA rms | ff_cold | schematic, .noise |
 | noise_1g25 | at most 0.7 uA rms | 0.255 uA rms | tt | schematic, .noise |
-| offset | within 2 uA, 3 sigma | -0.79 uA | ss_cold, 2.5 Gb/s, 30 samples | schematic, mismatch |
+| offset | within 2 uA, 3 sigma | -0.50 uA | tt, 2.5 Gb/s, 30 samples | schematic, mismatch |
 | power_2g5 | at most 36 mW | 9.62 mW | tt | schematic |
 | tia_stability | at most 10% | 4.96% | ff_cold, 2.5 Gb/s | schematic |
 | replica_stability | at most 10% | 6.13% | ff_cold, 2.5 Gb/s | schematic |
