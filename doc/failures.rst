@@ -3,7 +3,8 @@ Design failures
 
 Each failure met while the first cut of the receiver was designed, with its cause and its fix. The
 block runs were made in scratch decks on the kit's corner models; the chain runs are the project's
-benches through ``signoff sim``.
+benches through ``signoff sim``. Every row of the specification that has a bench is met on the
+schematic, so no attempt at a missed limit is counted yet.
 
 TIA
 ---
@@ -63,7 +64,8 @@ CTLE rate switches too resistive at ss_hot
 CTLE dominating the noise
    The first stage, with a gain under 1 and 2.1 mS, was 65% of the front end's noise and gave
    1.03 uA at tt in the 2.5 Gb/s mode. Its current and width were doubled at the same load, which
-   brings the front end to 0.78 uA.
+   brought the front end to 0.76 uA in the CTLE's scratch runs (0.78 uA in the project's
+   noise_2g5 bench with the real offset loop).
 
 Offset loop and bias
 --------------------
@@ -104,7 +106,8 @@ Closed-loop operating point not found at ss_cold
    to ground (``gshunt``), which gives the nodes held only by leakage, such as the plates of the
    switched capacitors, a definite voltage; and the chain benches start the solver near the
    balanced loop with ``.nodeset``. Every run whose log shows a transient operating point is now
-   refused by its post script. All 16 oc_loop cases and all 240 offset samples (30 for each rate at each corner) converge in the runs of ``signoff sim`` at each corner.
+   refused by its post script. All 16 oc_loop cases and all 240 offset samples (30 for each
+   rate at each corner) converge in the runs of ``signoff sim`` at each corner.
 
 A loop of the wrong sign gave no margin at all
    With the OTA inputs swapped the operating point rails instead of balancing, so the returned

@@ -37,8 +37,8 @@ with `signoff sim signoff/viello.toml offset --corner CORNER`, give at most 0.79
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| function_2g5, function_2g5_tt | 0 errors | 0 errors | every corner | schematic |
-| function_1g25, function_1g25_tt | 0 errors | 0 errors | every corner | schematic |
+| function_2g5_tt, function_2g5 | 0 errors | 0 errors | tt, and every corner | schematic |
+| function_1g25_tt, function_1g25 | 0 errors | 0 errors | tt, and every corner | schematic |
 | eye_2g5_height | at least 200 mV | 379 mV | ss_cold | schematic |
 | eye_2g5_width | at least 0.6 UI | 0.853 UI | ss_hot | schematic |
 | eye_1g25_height | at least 200 mV | 405 mV | ss_cold | schematic |
