@@ -12,8 +12,8 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.eye import measure  # noqa: E402
-from model.record import read  # noqa: E402
+from measure.eye import measure  # noqa: E402
+from measure.record import read  # noqa: E402
 
 
 def main(argv=None):

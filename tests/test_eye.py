@@ -6,9 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import prbs
-from model.eye import measure
-from model.record import RecordError
+from measure import prbs
+from measure.eye import measure
+from measure.record import RecordError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -118,7 +118,7 @@ def test_too_short_record_fails():
 def run_cli(tmp_path, record):
     path = tmp_path / "stimulus.json"
     path.write_text(json.dumps(stimulus()))
-    return subprocess.run([sys.executable, "-m", "model.eye", str(path), str(record)], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "measure.eye", str(path), str(record)], cwd=ROOT,
                           capture_output=True, text=True)
 
 

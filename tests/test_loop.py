@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.loop import margin
-from model.record import RecordError
+from measure.loop import margin
+from measure.record import RecordError
 
 ROOT = Path(__file__).resolve().parents[1]
 FREQ = np.logspace(0, 9, 451)
@@ -53,7 +53,7 @@ def test_cli_prints_a_failing_margin_for_a_dead_loop(tmp_path):
     gain = -two_pole()
     path = tmp_path / "loop.txt"
     np.savetxt(path, np.column_stack([FREQ, gain.real, gain.imag]), header="frequency loop_re loop_im", comments="")
-    done = subprocess.run([sys.executable, "-m", "model.loop", str(path)], cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run([sys.executable, "-m", "measure.loop", str(path)], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert "pm_deg = -180.00" in done.stdout
 
@@ -62,7 +62,7 @@ def test_cli(tmp_path):
     gain = two_pole()
     path = tmp_path / "loop.txt"
     np.savetxt(path, np.column_stack([FREQ, gain.real, gain.imag]), header="frequency loop_re loop_im", comments="")
-    done = subprocess.run([sys.executable, "-m", "model.loop", str(path)], cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run([sys.executable, "-m", "measure.loop", str(path)], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert "ugf_khz = 78" in done.stdout
     assert "pm_deg = 51.8" in done.stdout
@@ -70,7 +70,7 @@ def test_cli(tmp_path):
 
 @pytest.mark.parametrize("case", ["empty.txt", "garbled.txt", "missing.txt"])
 def test_bad_record_fails(case):
-    done = subprocess.run([sys.executable, "-m", "model.loop", str(ROOT / "tests" / "cases" / case)], cwd=ROOT,
+    done = subprocess.run([sys.executable, "-m", "measure.loop", str(ROOT / "tests" / "cases" / case)], cwd=ROOT,
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "=" not in done.stdout

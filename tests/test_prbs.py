@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from model import prbs
+from measure import prbs
 
 
 def test_recurrence_and_period():

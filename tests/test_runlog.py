@@ -1,7 +1,7 @@
 import pytest
 
-from model import runlog
-from model.record import RecordError
+from measure import runlog
+from measure.record import RecordError
 
 
 def test_clean_log_passes(tmp_path):

@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.record import RecordError
-from model.settle import settle_time
+from measure.record import RecordError
+from measure.settle import settle_time
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = 50e-6
@@ -66,7 +66,7 @@ def test_record_ending_before_the_ramp_fails():
 
 
 def run_cli(path):
-    return subprocess.run([sys.executable, "-m", "model.settle", "--ramp-end", str(RAMP), "--design", str(DESIGN), str(path)],
+    return subprocess.run([sys.executable, "-m", "measure.settle", "--ramp-end", str(RAMP), "--design", str(DESIGN), str(path)],
                           cwd=ROOT, capture_output=True, text=True)
 
 

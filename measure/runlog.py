@@ -3,7 +3,7 @@
 import os
 import sys
 
-from model.record import RecordError, fail
+from measure.record import RecordError, fail
 
 
 def check(folder=None):

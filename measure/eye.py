@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import runlog
-from model.record import RecordError, fail, read
+from measure import runlog
+from measure.record import RecordError, fail, read
 
 PHASES = 64
 
@@ -77,7 +77,7 @@ def measure(time, volts, stimulus):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("stimulus", type=Path, help="the JSON file that model/prbs.py wrote with the stimulus")
+    parser.add_argument("stimulus", type=Path, help="the JSON file that measure/prbs.py wrote with the stimulus")
     parser.add_argument("record", nargs="?", help="wrdata record with columns time and vdiff (default: eye.txt in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     record = args.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "eye.txt")

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from model.record import RecordError, fail, read
+from measure.record import RecordError, fail, read
 
 
 def settle_time(time, current, ramp_end, design, band=0.02):

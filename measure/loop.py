@@ -6,8 +6,8 @@ import sys
 
 import numpy as np
 
-from model import runlog
-from model.record import RecordError, fail, read
+from measure import runlog
+from measure.record import RecordError, fail, read
 
 
 NOT_REGULATING = -180.0

@@ -63,19 +63,23 @@ and the failures met while designing are in `doc/failures.rst`.
 ## Use
 
 The project needs the sign-off command `signoff`, installed on the design machine, together with
-ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` judges every bench against the
-specification's limits. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that
-everything that failed is listed in `signoff/pending`.
+ngspice 45, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` judges every bench against
+the specification's limits. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means
+that everything that failed is listed in `signoff/pending`.
 
-With the Python packages of `requirements.txt` installed (numpy, pytest, matplotlib):
+The Makefile builds a Python virtual environment from `requirements.txt` (numpy, pytest,
+matplotlib) outside the tree, in `$TMPDIR/viello-venv` or `$VIELLO_VENV`, and runs every Python
+step in it, so a fresh clone needs nothing else:
 
 ```
-make eye     # builds the stimuli and runs the 2.5 Gb/s eye at tt
+make         # stimuli and the layouts of the drawn cells, into build/
 make test    # tests of the stimulus and measurement code, and of the photodiode model
+make eye     # the 2.5 Gb/s eye at tt
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` does everything that CI does. One bench at
-one corner runs with `signoff sim signoff/viello.toml BENCH --corner CORNER`.
+`make signoff` runs the whole sign-off, every configuration in `signoff/`, and `.ci/run` does
+everything that CI does. One bench at one corner runs with
+`signoff sim signoff/viello.toml BENCH --corner CORNER`.
 
 ## Files
 
@@ -83,7 +87,8 @@ one corner runs with `signoff sim signoff/viello.toml BENCH --corner CORNER`.
 |---|---|
 | design | one subcircuit a file: tia_core, tia, ctle, ota_pair, offset_loop, la, bias and the top viello |
 | bench | the testbenches and the bench fixtures (photodiode model, sampler load) |
-| model | stimulus generator and the measurements that the benches' post scripts run |
+| measure | stimulus generator and the measurements that the benches' post scripts run |
+| layout | one klayout.db script for each drawn cell (tia_core, ota_pair) |
 | signoff | the sign-off configuration, the specification's limits and the open items |
-| tests | tests of the model code, their cases and the planted faults |
+| tests | tests of the measurement code, their cases and the planted faults |
 | doc | datasheet, design review and failure log |
