@@ -48,7 +48,7 @@ eye: all
 layout-plots: doc/tia_core_layout.png doc/ota_pair_layout.png
 
 doc/%_layout.png: $(GDS)/%.gds doc/plot_layout.py
-	$(KLAYOUT) -rd gds=$< -rd png=$@ -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -r doc/plot_layout.py
+	$(KLAYOUT) -rd gds=$< -rd png=$@ -r doc/plot_layout.py
 
 # the datasheet's eye diagram, from the typical 2.5 Gb/s run
 plots: eye layout-plots

@@ -1,12 +1,34 @@
-# run by klayout -zz -rd gds=IN -rd png=OUT -rd lyp=LAYER_PROPERTIES -r doc/plot_layout.py
+# run by klayout -zz -rd gds=IN -rd png=OUT -r doc/plot_layout.py
 import pya
 
+# layer, datatype, colour, dither pattern
+LAYERS = [
+    (31, 0, 0x9aa0a6, 2, "NWell"),
+    (1, 0, 0x2ca02c, 2, "Activ"),
+    (5, 0, 0xd62728, 3, "GatPoly"),
+    (6, 0, 0x111111, 0, "Cont"),
+    (8, 0, 0x1f77b4, 5, "Metal1"),
+    (19, 0, 0x222222, 0, "Via1"),
+    (10, 0, 0xc51b8a, 9, "Metal2"),
+    (29, 0, 0x222222, 0, "Via2"),
+    (30, 0, 0xff7f0e, 11, "Metal3"),
+]
+
 view = pya.LayoutView()
-view.load_layout(gds, True)
-view.load_layer_props(lyp)
+view.load_layout(gds, False)
+view.clear_layers()
+for layer, datatype, colour, dither, name in LAYERS:
+    node = pya.LayerPropertiesNode()
+    node.source = f"{layer}/{datatype}@1"
+    node.name = name
+    node.fill_color = colour
+    node.frame_color = colour
+    node.dither_pattern = dither
+    node.transparent = False
+    view.insert_layer(view.end_layers(), node)
 view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
+view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image_with_options(png, 900, 600, 0, 0, 0, pya.DBox(), True)
+view.save_image(png, int(width) if "width" in globals() else 900, int(height) if "height" in globals() else 400)
