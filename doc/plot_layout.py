@@ -6,12 +6,14 @@ LAYERS = [
     (31, 0, 0x9aa0a6, 2, "NWell"),
     (1, 0, 0x2ca02c, 2, "Activ"),
     (5, 0, 0xd62728, 3, "GatPoly"),
+    (24, 0, 0x8c564b, 3, "RES"),
     (6, 0, 0x111111, 0, "Cont"),
     (8, 0, 0x1f77b4, 5, "Metal1"),
     (19, 0, 0x222222, 0, "Via1"),
     (10, 0, 0xc51b8a, 9, "Metal2"),
     (29, 0, 0x222222, 0, "Via2"),
     (30, 0, 0xff7f0e, 11, "Metal3"),
+    (50, 0, 0x17becf, 12, "Metal4"),
 ]
 
 view = pya.LayoutView()
@@ -31,4 +33,6 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image(png, int(width) if "width" in globals() else 900, int(height) if "height" in globals() else 400)
+box = view.active_cellview().layout().top_cell().dbbox()
+scale = 800 / max(box.width(), box.height())
+view.save_image(png, int(box.width() * scale) + 40, int(box.height() * scale) + 40)
