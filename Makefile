@@ -53,7 +53,7 @@ doc/%_layout.png: $(GDS)/%.gds doc/plot_layout.py
 # the datasheet's eye diagram, from the typical 2.5 Gb/s run
 plots: eye layout-plots
 	$(PYTHON) doc/plot_eye.py $(STIM)/prbs7_2g5.json build/signoff/viello.sim.eye_2g5/spec/eye_2g5/tt/eye.txt \
-		doc/eye_2g5_tt.png --title "2.5 Gb/s, 80 uApp PRBS7, tt, schematic"
+		doc/eye_2g5_tt.png --title "2.5 Gb/s, 80 uApp PRBS7, tt, extracted core"
 
 signoff: all
 	for config in signoff/*.toml; do \

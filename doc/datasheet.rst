@@ -2,10 +2,12 @@ Viello datasheet
 ================
 
 Viello receives PRBS or NRZ light on an on-chip p-well/deep n-well photodiode and delivers limited
-differential data to a sampler at 1.25 or 2.5 Gb/s. All figures are from schematic netlists with
-estimated wire loads, made by ``signoff run signoff/viello.toml`` at the corners tt (1.2 V,
-27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C). No layout is
-drawn yet.
+differential data to a sampler at 1.25 or 2.5 Gb/s. The TIA core and the offset loop's input pair
+are drawn, and every chain figure below is simulated with their extracted netlists (capacitance
+only) and the other blocks as schematics with estimated wire loads. The figures were made by
+``signoff sim signoff/viello.toml BENCH --corner CORNER`` for each bench at the corners tt
+(1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), the
+runs that ``signoff run signoff/viello.toml`` makes in CI.
 
 Pins
 ----
@@ -48,27 +50,26 @@ Operation
      - 502 mV, 0.92 UI
      - 516 mV, 0.98 UI
    * - Eye at the sampler input, worst corner
-     - 379 mV (ss_cold), 0.85 UI (ss_hot)
-     - 405 mV (ss_cold), 0.93 UI (ss_hot)
+     - 378 mV (ss_cold), 0.85 UI (ss_hot)
+     - 400 mV (ss_cold), 0.93 UI (ss_hot)
    * - Midband transimpedance to the last CTLE stage, tt
      - 1.74 kOhm at 158 MHz
-     - 3.52 kOhm at 112 MHz
+     - 3.51 kOhm at 112 MHz
    * - Input-referred noise, tt / worst
      - 0.78 / 0.80 uA rms (ff_cold), 10 MHz to 2.5 GHz
-     - 0.25 / 0.25 uA rms, 10 MHz to 1.25 GHz
-   * - Offset after cancellation, mean and 3 sigma of 30 samples, tt
-     - -0.50 to 0.31 uA
-     - -0.25 to 0.15 uA
+     - 0.25 / 0.25 uA rms (ff_cold), 10 MHz to 1.25 GHz
+   * - Offset after cancellation, mean and 3 sigma of 30 samples, worst corner
+     - -0.62 to 0.58 uA (ss_cold)
+     - sigma 0.10 uA (ss_cold)
    * - Offset loop unity gain, dark to 150 uA mean, every corner
-     - 6.8 to 79 kHz, margin 69.9 deg or more
-     - 11.5 to 160 kHz, margin 70.7 deg or more
+     - 7.0 to 83 kHz, margin 69.8 deg or more
+     - 11.9 to 168 kHz, margin 70.7 deg or more
    * - Supply power, tt
      - 9.6 mW
      - 9.6 mW
 
-The offset figures at the other corners come from ``signoff sim signoff/viello.toml offset``
-with the same 30 samples, and reach 0.79 uA at ss_cold in the 2.5 Gb/s mode. The unity-gain
-frequencies come from ``signoff sim signoff/viello.toml oc_loop`` at each corner.
+The offset figures come from ``signoff sim signoff/viello.toml offset`` with 30 mismatch samples
+at each corner, and the unity-gain frequencies from ``signoff sim signoff/viello.toml oc_loop``.
 
 The input range of the cancellation loop runs from dark to a mean photocurrent of 150 uA, which is
 about 250 uApp at 10 dB extinction. The supply power is 5.2 mW at ss_cold and 12.0 mW at ff_cold.
@@ -76,7 +77,7 @@ Power figures are the supply current averaged over the PRBS7 transient, without 
 
 .. figure:: eye_2g5_tt.png
 
-   Eye at the sampler input, 2.5 Gb/s, 80 uApp PRBS7, tt, schematic (``make plots``, which runs
+   Eye at the sampler input, 2.5 Gb/s, 80 uApp PRBS7, tt, extracted core (``make plots``, which runs
    ``eye_2g5`` at tt and draws it with ``doc/plot_eye.py``).
 
 Blocks
@@ -101,10 +102,57 @@ Blocks
        0.24 of vdd
    * - offset_loop, ota_pair
      - rppd sense dividers to about 0.55 of the LA output, an RC low-pass, a two-stage Miller OTA
-       around a 40 um2 NMOS pair, and an RC output filter at vcan
+       around an 80 um2 NMOS pair, and an RC output filter at vcan
    * - bias
      - constant-gm core with an rppd resistor, a start-up branch, and four PMOS outputs of 50 uA
        at tt (30 uA at ss_cold, 51 uA at ss_hot)
 
 The start-up of the bias settles within 0.3 us of the end of a 1 us supply ramp at every corner,
 and is settled before the end of a 1 ms ramp.
+
+Layout
+------
+
+The TIA core and the OTA's input pair are drawn by the klayout.db scripts ``layout/tia_core.py``
+and ``layout/ota_pair.py`` from the kit's PCells, and ``make`` builds them into ``build/gds/``.
+Each cell has its own configuration, which runs the kit's DRC, LVS against its schematic,
+capacitance extraction and one row on the cell alone at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Matching
+     - Row
+     - Figure
+   * - tia_core
+     - 54.2 x 58.4 um
+     - input devices ``D M R M M R M M R M D`` in 8/0.13 um two-finger units (main 6, replica 3);
+       bleeds ``D M R M M R M D`` in two rows of 40/0.5 um eight-finger units in one well; rsil
+       array ``D RL RF RS ML MF MS RL RF RS D`` of equal serpentine units, the replica's two units
+       of each kind one period either side of the main unit; the cancellation sink beside the
+       replica's standing sink; substrate ring
+     - tia_bandwidth: -3 dB bandwidth of the main TIA with the photodiode and the CTLE load,
+       2.5 Gb/s, at least 1.1 GHz
+     - 1.486 GHz (tt), 1.383 GHz (ss_cold), 1.116 GHz (ss_hot), 2.007 GHz (ff_cold)
+   * - ota_pair
+     - 69.9 x 11.4 um
+     - ``D A B B A D`` of 4/10 um one-finger devices, substrate ring
+     - pair_offset: input offset, 3 sigma of 30 mismatch samples, within 3 mV
+     - -2.07 mV at every corner
+
+The figures come from ``signoff run signoff/tia_core.toml`` and ``signoff run
+signoff/ota_pair.toml``. The extracted wiring adds 5.6 fF to the TIA input and 55 fF to its output,
+most of the latter from the bleeds' drain strips. The input node carries the photodiode's 480 fF,
+so it is kept to one short bar across the main gates.
+
+Extraction is capacitance only. One exploratory run of ``tia_bw`` with resistance extracted as
+well (``parasitics = "rc"``) gave 1.07 GHz at ss_hot, under the 1.1 GHz of the row. Its resistor
+network, which holds branches of several megaohms from Magic's resistance extraction, was not
+examined further, so that figure is neither signed off nor used.
+
+.. figure:: tia_core_layout.png
+
+   tia_core (``make layout-plots``): rsil array above, input array with the sinks and rate
+   switches in the middle, bleed rows below.

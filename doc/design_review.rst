@@ -4,6 +4,8 @@ Design review
 The plan of the receiver was reviewed before any circuit was drawn. Each finding below was worked
 as a concrete case at its worst corner, and the plan was changed where the case failed. No limit of
 the specification was eased. The last column names the bench, row or test that covers the finding.
+Every row named there is run by ``signoff run signoff/viello.toml`` on the whole chain, with
+tia_core and ota_pair drawn and extracted (capacitance only) and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1

@@ -3,8 +3,8 @@ Design failures
 
 Each failure met while the first cut of the receiver was designed, with its cause and its fix. The
 block runs were made in scratch decks on the kit's corner models; the chain runs are the project's
-benches through ``signoff sim``. Every row of the specification that has a bench is met on the
-schematic, so no attempt at a missed limit is counted yet.
+benches through ``signoff sim``. Every row of the specification that has a bench is met with
+tia_core and ota_pair extracted, so no attempt at a missed limit is counted yet.
 
 TIA
 ---
@@ -119,6 +119,45 @@ A loop of the wrong sign gave no margin at all
    time missed by a fraction of a picosecond. It now asks only for the last instant that it
    samples.
 
+Layout
+------
+
+OTA pair offset at the edge of its budget
+   Drawn as four one-finger 2/10 um devices (40 um2 a side), the pair gave -2.92 mV at 3 sigma of
+   30 extracted samples against the 3 mV of its own row, and the draw moves by a few tenths of a
+   mV with the order of the devices in the netlist. The fingers were widened to 4 um, 80 um2 a
+   side, which gives -2.07 mV at every corner and 0.42 uA instead of 0.79 uA for the chain's
+   offset at ss_cold. The pair runs in weak inversion at kHz, so the extra gate area costs
+   nothing.
+
+DRC faults of the first tia_core
+   The four bars of the substrate ring left pSD gaps at the corners (pSD.b), each rsil PCell drew
+   its own EXTBlock 0.04 um from its neighbour's (EXTB.b), the Metal1 to Metal3 stacks on the well
+   taps held too little Metal2 (M2.d), the buried layers of two ntaps lay 1.26 um apart (NBL.b),
+   and 0.7 um via stacks stuck out of 0.6 um rails (M2.b). The ring's corners are patched with
+   pSD, one EXTBlock covers the whole resistor array, each stack gets a Metal2 pad, the bleed rows
+   moved 0.4 um down, and the rails are 0.7 um wide.
+
+Metal current in tia_core
+   In the first layout a 0.4 um out strap carried 1.9 mA and about 3.75 mA of vss reached the ring
+   through one 0.16 um connection, beyond the metal current limits of the process specification at
+   105 C. The vss current now flows to a Metal3 plate over the input array through stacked vias at
+   every source, vdd enters on a 2.4 um Metal3 strap, out runs on a 1.4 um Metal4 strap, and the
+   rails and drops are 0.7 to 1.0 um wide. These widths were set by hand; no current-density check
+   was run.
+
+Resistor values after segmentation
+   Each rsil unit is drawn as a serpentine of equal segments, and each segment adds the kit's
+   4.5 Ohm um / w at both heads. The first segment lengths, from a hand formula, left the
+   resistors 0.05 to 0.08% high. The lengths were trimmed on the 5 nm grid until each resistor
+   matched its schematic value at tt within 0.005% in ngspice.
+
+Replica overshoot grows with the layout
+   The half-scale replica carries proportionally more wiring than the main stage (35 fF on rout
+   against 55 fF on out), because its series midpoints and rin cross the common-centroid array. Its
+   overshoot rose from 5.8% to 7.6% at ff_cold in the 2.5 Gb/s setting. The row allows 10%, so
+   the layout was kept.
+
 Departures from the plan
 ------------------------
 
@@ -133,7 +172,7 @@ These are not failures of a row, and each is a first-cut result that the next wo
   resistor changes between modes.
 - The constant-gm reference moves from -40% (ss_cold) to +3% (ss_hot) of 50 uA, not the expected
   -30% to +40%.
-- The OTA input devices are 40 um2 rather than 30 um2, for 3 sigma under 3 mV.
+- The OTA input devices are 80 um2 a side rather than 30 um2, for 3 sigma under 3 mV with margin (see Layout).
 - The offset loop's unity-gain frequency is 7 to 160 kHz, far below the 1 MHz allowed, and the
   loop takes about 56 pF of MIM capacitance, 37 pF of it for vcan noise.
 - The 2.5 Gb/s front end peaks 1.9 dB at ss_hot against the 1.5 dB flatness budget in the

@@ -26,36 +26,45 @@ also removes the offsets of the chain. Light makes `outp - outn` positive.
 
 ## Results
 
-Every figure below was made by `signoff run signoff/viello.toml` (the CI run) on the schematic
-netlists with estimated wire loads, at the corners tt, ss_cold, ss_hot and ff_cold. No layout is
-drawn yet, so no figure is extracted, and the model rows have no figure yet. The binding eye and
-noise rows of the specification ask for the core extracted, so the layout of the core stays open
-in `signoff/pending` and these rows are signed off only once it is drawn and extracted. The CI run
-draws the offset row's mismatch samples at tt only; the same 30 samples at the other corners, run
-with `signoff sim signoff/viello.toml offset --corner CORNER`, give at most 0.79 uA (ss_cold,
-2.5 Gb/s).
+The core is drawn: tia_core (the TIA, its half-scale replica and the cancellation sink) and
+ota_pair (the offset loop's input pair) are common-centroid layouts in `layout/`, each signed off
+by its own configuration with zero DRC errors, an LVS match and capacitance extraction. Every chain
+bench simulates their extracted netlists, with the other blocks as schematics with estimated wire
+loads ("extracted core" below). The chain figures were made by
+`signoff sim signoff/viello.toml BENCH --corner CORNER`, one run for each bench at each of the
+corners tt, ss_cold, ss_hot and ff_cold, which is what `signoff run signoff/viello.toml` runs in
+CI. The offset row draws its 30 mismatch samples at every corner. The model rows have no figure
+yet.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| function_2g5_tt, function_2g5 | 0 errors | 0 errors | tt, and every corner | schematic |
-| function_1g25_tt, function_1g25 | 0 errors | 0 errors | tt, and every corner | schematic |
-| eye_2g5_height | at least 200 mV | 379 mV | ss_cold | schematic |
-| eye_2g5_width | at least 0.6 UI | 0.853 UI | ss_hot | schematic |
-| eye_1g25_height | at least 200 mV | 405 mV | ss_cold | schematic |
-| eye_1g25_width | at least 0.6 UI | 0.931 UI | ss_hot | schematic |
-| noise_2g5 | at most 1.2 uA rms | 0.796 uA rms | ff_cold | schematic, .noise |
-| noise_1g25 | at most 0.7 uA rms | 0.255 uA rms | tt | schematic, .noise |
-| offset | within 2 uA, 3 sigma | -0.50 uA | tt, 2.5 Gb/s, 30 samples | schematic, mismatch |
-| power_2g5 | at most 36 mW | 9.62 mW | tt | schematic |
-| tia_stability | at most 10% | 4.96% | ff_cold, 2.5 Gb/s | schematic |
-| replica_stability | at most 10% | 6.13% | ff_cold, 2.5 Gb/s | schematic |
-| oc_loop_stability | at least 60 deg | 69.95 deg | ss_cold, dark, 2.5 Gb/s | schematic |
-| bias_startup | at most 5 us | 0.30 us | ss_cold, 1 us ramp | schematic |
+| function_2g5_tt, function_2g5 | 0 errors | 0 errors | tt, and every corner | extracted core |
+| function_1g25_tt, function_1g25 | 0 errors | 0 errors | tt, and every corner | extracted core |
+| eye_2g5_height | at least 200 mV | 378 mV | ss_cold | extracted core |
+| eye_2g5_width | at least 0.6 UI | 0.846 UI | ss_hot | extracted core |
+| eye_1g25_height | at least 200 mV | 400 mV | ss_cold | extracted core |
+| eye_1g25_width | at least 0.6 UI | 0.935 UI | ss_hot | extracted core |
+| noise_2g5 | at most 1.2 uA rms | 0.795 uA rms | ff_cold | extracted core, .noise |
+| noise_1g25 | at most 0.7 uA rms | 0.251 uA rms | ff_cold | extracted core, .noise |
+| offset | within 2 uA, 3 sigma | -0.62 uA | ss_cold, 2.5 Gb/s, 30 samples | extracted core, mismatch |
+| power_2g5 | at most 36 mW | 9.62 mW | tt | extracted core |
+| tia_stability | at most 10% | 5.54% | ff_cold, 2.5 Gb/s | extracted core |
+| replica_stability | at most 10% | 7.62% | ff_cold, 2.5 Gb/s | extracted core |
+| oc_loop_stability | at least 60 deg | 69.88 deg | ss_cold, dark, 2.5 Gb/s | extracted core |
+| bias_startup | at most 5 us | 0.30 us | ss_cold, 1 us ramp | schematic (bias alone) |
 | sensitivity_2g5 | at most 80 uApp | not built | | model |
 | model_agreement | at most 10% | not built | | model |
-| eye_3g2_height (stretch) | at least 200 mV | 267 mV | ss_cold | schematic |
-| eye_3g2_width (stretch) | at least 0.6 UI | 0.78 UI | ss_hot | schematic |
+| eye_3g2_height (stretch) | at least 200 mV | 265 mV | ss_cold | extracted core |
+| eye_3g2_width (stretch) | at least 0.6 UI | 0.768 UI | ss_hot | extracted core |
 | sensitivity_2g5_stretch | at most 50 uApp | not built | | model |
+
+The drawn cells have one row of the project's own each, made by `signoff run` on their
+configurations at every corner:
+
+| Configuration | Row | Limit | Worst figure | Where |
+|---|---|---|---|---|
+| signoff/tia_core.toml | tia_bandwidth, main TIA with the photodiode and the CTLE load, 2.5 Gb/s | at least 1.1 GHz | 1.116 GHz | ss_hot |
+| signoff/ota_pair.toml | pair_offset, 30 mismatch samples, 3 sigma | within 3 mV | -2.07 mV | ss_cold |
 
 The datasheet is `doc/datasheet.rst`. The design review of the plan is `doc/design_review.rst`,
 and the failures met while designing are in `doc/failures.rst`.
