@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import os
 import sys
 from pathlib import Path
 
@@ -80,10 +79,8 @@ def main(argv=None):
     parser.add_argument("stimulus", type=Path, help="the JSON file that measure/prbs.py wrote with the stimulus")
     parser.add_argument("record", nargs="?", help="wrdata record with columns time and vdiff (default: eye.txt in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-    record = args.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "eye.txt")
     try:
-        if args.record is None:
-            runlog.check()
+        record = runlog.record_path(args.record, "eye.txt")
         stimulus = json.loads(Path(args.stimulus).read_text())
         data = read(record, ["time", "vdiff"])
         figures = measure(data[:, 0], data[:, 1], stimulus)

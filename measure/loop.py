@@ -1,7 +1,6 @@
 """Unity-gain frequency and phase margin of a loop broken for AC, from the injected and returned signals."""
 
 import argparse
-import os
 import sys
 
 import numpy as np
@@ -43,10 +42,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", nargs="?", help="wrdata record with columns frequency, re and im of the loop gain (default: loop.txt in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-    record = args.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "loop.txt")
     try:
-        if args.record is None:
-            runlog.check()
+        record = runlog.record_path(args.record, "loop.txt")
         data = read(record, ["frequency", "loop_re", "loop_im"])
         gain = data[:, 1] + 1j * data[:, 2]
         ugf, pm = margin(data[:, 0], gain)

@@ -18,6 +18,14 @@ def check(folder=None):
         raise RecordError(f"{path}: the operating point failed and ngspice fell back to a transient one")
 
 
+def record_path(given, name):
+    """The record to read: the one given, or the run's own NAME once its log has been checked."""
+    if given:
+        return given
+    check()
+    return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+
+
 def main():
     try:
         check()

@@ -61,10 +61,10 @@ yet.
 The drawn cells have one row of the project's own each, made by `signoff run` on their
 configurations at every corner:
 
-| Configuration | Row | Limit | Worst figure | Where |
-|---|---|---|---|---|
-| signoff/tia_core.toml | tia_bandwidth, main TIA with the photodiode and the CTLE load, 2.5 Gb/s | at least 1.1 GHz | 1.116 GHz | ss_hot |
-| signoff/ota_pair.toml | pair_offset, 30 mismatch samples, 3 sigma | within 3 mV | -2.07 mV | ss_cold |
+| Configuration | Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|---|
+| signoff/tia_core.toml | tia_bandwidth, main TIA with the photodiode and the CTLE load, 2.5 Gb/s | at least 1.1 GHz | 1.116 GHz | ss_hot | tia_core extracted, tia and CTLE schematic |
+| signoff/ota_pair.toml | pair_offset, 30 mismatch samples, 3 sigma | within 3 mV | -2.07 mV | ss_cold | ota_pair extracted, mismatch |
 
 The datasheet is `doc/datasheet.rst`. The design review of the plan is `doc/design_review.rst`,
 and the failures met while designing are in `doc/failures.rst`.
