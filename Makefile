@@ -12,7 +12,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 stimuli := $(STIM)/prbs7_2g5.spice $(STIM)/prbs7_1g25.spice $(STIM)/prbs7_3g2.spice
 layouts := $(GDS)/tia_core.gds $(GDS)/ota_pair.gds
 
-.PHONY: all venv test eye layout layout-plots plots signoff clean
+.PHONY: all venv test eye layout layout-plots model-runs eye-runs model-plots eye-plots plots table signoff clean
 
 all: $(stimuli) layout
 
@@ -50,10 +50,37 @@ layout-plots: doc/tia_core_layout.png doc/ota_pair_layout.png
 doc/%_layout.png: $(GDS)/%.gds doc/plot_layout.py
 	$(KLAYOUT) -rd gds=$< -rd png=$@ -r doc/plot_layout.py
 
-# the datasheet's eye diagram, from the typical 2.5 Gb/s run
-plots: eye layout-plots
-	$(PYTHON) doc/plot_eye.py $(STIM)/prbs7_2g5.json build/signoff/viello.sim.eye_2g5/spec/eye_2g5/tt/eye.txt \
-		doc/eye_2g5_tt.png --title "2.5 Gb/s, 80 uApp PRBS7, tt, extracted core"
+# the named runs that the datasheet's plots draw from, each at all four corners;
+# every sim of a bench empties that bench's folder first
+SENSITIVITY := build/signoff/viello.sim.sensitivity/spec/sensitivity
+EYE_2G5 := build/signoff/viello.sim.eye_2g5/spec/eye_2g5
+EYE_1G25 := build/signoff/viello.sim.eye_1g25/spec/eye_1g25
+
+model-runs: all
+	signoff sim signoff/viello.toml sensitivity
+
+# one after the other, each runs its four corners in parallel
+eye-runs: all
+	signoff sim signoff/viello.toml eye_2g5
+	signoff sim signoff/viello.toml eye_1g25
+
+model-plots: model-runs
+	$(PYTHON) doc/plot_model.py response $(SENSITIVITY) doc/response.png
+	$(PYTHON) doc/plot_model.py noise $(SENSITIVITY) doc/noise_density.png
+	$(PYTHON) doc/plot_model.py ber $(SENSITIVITY) doc/ber.png
+
+eye-plots: eye-runs
+	$(PYTHON) doc/plot_eye.py doc/eyes.png --rate "2.5 Gb/s" $(STIM)/prbs7_2g5.json $(EYE_2G5) \
+		--rate "1.25 Gb/s" $(STIM)/prbs7_1g25.json $(EYE_1G25)
+
+# the datasheet's table of every row, from the last whole run of signoff/viello.toml
+table:
+	$(PYTHON) doc/rows.py signoff/viello.toml build/signoff/viello/spec/values.csv doc/rows.rst \
+		--run "signoff run signoff/viello.toml"
+
+# the datasheet's pictures; the runs go one at a time even under -j
+.NOTPARALLEL: plots
+plots: model-plots eye-plots layout-plots
 
 signoff: all
 	for config in signoff/*.toml; do \

@@ -27,9 +27,15 @@ let zt = abs((v(xdut.xchain.ctle_outp) - v(xdut.xchain.ctle_outn)) / i(v.xpd.vse
 let zt_kohm = zt / 1e3
 echo "zt_kohm = $&zt_kohm"
 set zt_ohm = "$&zt"
-noise v(xdut.xchain.ctle_outp, xdut.xchain.ctle_outn) vlight dec 50 10e6 2.5e9
-setplot noise2
-let irn_ua = onoise_total / $zt_ohm * 1e6
+noise v(xdut.xchain.ctle_outp, xdut.xchain.ctle_outn) vlight lin 1000 10e6 2.5e9
+* the density's integral by the trapezoid rule on the even grid, which ends on the bit rate;
+* ngspice's own total can come out nan on a linear sweep
+setplot previous
+let s2 = onoise_spectrum * onoise_spectrum
+let last = length(s2) - 1
+let df = (frequency[last] - frequency[0]) / last
+let total = sqrt(df * (mean(s2) * length(s2) - (s2[0] + s2[last]) / 2))
+let irn_ua = total / $zt_ohm * 1e6
 echo "irn_ua = $&irn_ua"
 .endc
 .end

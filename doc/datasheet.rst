@@ -3,11 +3,12 @@ Viello datasheet
 
 Viello receives PRBS or NRZ light on an on-chip p-well/deep n-well photodiode and delivers limited
 differential data to a sampler at 1.25 or 2.5 Gb/s. The TIA core and the offset loop's input pair
-are drawn, and every chain figure below is simulated with their extracted netlists (capacitance
-only) and the other blocks as schematics with estimated wire loads. The figures were made by
-``signoff sim signoff/viello.toml BENCH --corner CORNER`` for each bench at the corners tt
-(1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), the
-runs that ``signoff run signoff/viello.toml`` makes in CI.
+are drawn, and every figure below is simulated with their extracted netlists (capacitance only) and
+the other blocks as schematics with estimated wire loads ("extracted core"). The corners are tt
+(1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), with
+slow and fast resistors and capacitors at the extremes. The sensitivity comes from the noise and
+ISI model of ``doc/model.rst``, whose parameters are AC and ``.noise`` runs of the same netlists at
+each corner.
 
 Pins
 ----
@@ -37,6 +38,14 @@ Pins
 Operation
 ---------
 
+``rate`` selects the mode and is held static. High (2.5 Gb/s) switches a second rsil branch into
+the TIA's feedback, so the feedback falls from 2.4 kOhm to about 1.2 kOhm, and leaves the CTLE at
+its 2.5 Gb/s boost. Low (1.25 Gb/s) keeps the 2.4 kOhm feedback, adds degeneration capacitance to
+the first CTLE stage, which moves its zero from about 0.95 to 0.43 GHz, and adds load capacitance to
+the third, which puts a pole near 1.25 GHz. The offset loop senses the LA output and sinks the mean
+photocurrent at the TIA input from dark to 150 uA mean, which is about 250 uApp at 10 dB
+extinction, and removes the chain's offsets with it. Light makes ``outp - outn`` positive.
+
 .. list-table::
    :header-rows: 1
 
@@ -46,6 +55,9 @@ Operation
    * - Binding input, PRBS7 at 10 dB extinction
      - 80 uApp, mean 48.9 uA
      - 40 uApp, mean 24.4 uA
+   * - Sensitivity at BER 1e-12, model, worst corner
+     - 17.11 uApp (ff_cold); limit 80 uApp
+     - 8.12 uApp (ff_cold)
    * - Eye at the sampler input, tt
      - 502 mV, 0.92 UI
      - 516 mV, 0.98 UI
@@ -56,29 +68,101 @@ Operation
      - 1.74 kOhm at 158 MHz
      - 3.51 kOhm at 112 MHz
    * - Input-referred noise, tt / worst
-     - 0.78 / 0.80 uA rms (ff_cold), 10 MHz to 2.5 GHz
-     - 0.25 / 0.25 uA rms (ff_cold), 10 MHz to 1.25 GHz
+     - 0.79 / 0.81 uA rms (ff_cold), 10 MHz to 2.5 GHz
+     - 0.26 / 0.26 uA rms (ff_cold), 10 MHz to 1.25 GHz
    * - Offset after cancellation, mean and 3 sigma of 30 samples, worst corner
      - -0.62 to 0.58 uA (ss_cold)
-     - sigma 0.10 uA (ss_cold)
+     - -0.31 to 0.28 uA (ss_cold)
    * - Offset loop unity gain, dark to 150 uA mean, every corner
      - 7.0 to 83 kHz, margin 69.8 deg or more
-     - 11.9 to 168 kHz, margin 70.7 deg or more
+     - 11.9 to 168 kHz, margin 70.8 deg or more
    * - Supply power, tt
      - 9.6 mW
      - 9.6 mW
 
-The offset figures come from ``signoff sim signoff/viello.toml offset`` with 30 mismatch samples
-at each corner, and the unity-gain frequencies from ``signoff sim signoff/viello.toml oc_loop``.
+Every figure in this table was printed by one ``signoff run signoff/viello.toml``, which runs each
+bench at the four corners: the eyes and the power by ``eye_2g5`` and ``eye_1g25``, the
+transimpedance and noise by ``noise_2g5`` and ``noise_1g25``, the offset by ``offset`` with 30
+mismatch samples at each corner, the unity-gain frequencies and margins by ``oc_loop``, and the
+sensitivity by ``sensitivity``. The supply power is 5.2 mW at ss_cold and 12.0 mW at ff_cold,
+averaged over the PRBS7 transient without the sampler load.
 
-The input range of the cancellation loop runs from dark to a mean photocurrent of 150 uA, which is
-about 250 uApp at 10 dB extinction. The supply power is 5.2 mW at ss_cold and 12.0 mW at ff_cold.
-Power figures are the supply current averaged over the PRBS7 transient, without the sampler load.
+Sensitivity
+-----------
 
-.. figure:: eye_2g5_tt.png
+The sensitivity is the smallest peak-to-peak photocurrent of PRBS7 light at 10 dB extinction at
+which the eye at the last CTLE stage stays open at a BER of 1e-12 (Q = 7.03), with the
+specification's residual offset of 2 uA and the chain's own noise from 10 MHz to the bit rate. The
+model, its equations and what it leaves out are in ``doc/model.rst``. The figures below are from
+``signoff run signoff/viello.toml``.
 
-   Eye at the sampler input, 2.5 Gb/s, 80 uApp PRBS7, tt, extracted core (``make plots``, which runs
-   ``eye_2g5`` at tt and draws it with ``doc/plot_eye.py``).
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 2.5 Gb/s
+     - 1.25 Gb/s
+   * - tt
+     - 15.88 uApp
+     - 7.74 uApp
+   * - ss_cold
+     - 15.21 uApp
+     - 7.60 uApp
+   * - ss_hot
+     - 16.14 uApp
+     - 7.90 uApp
+   * - ff_cold
+     - 17.11 uApp
+     - 8.12 uApp
+
+The design holds the 2.5 Gb/s sensitivity to a target of 19.5 uApp at every corner, a row of its
+own (``sensitivity_target``). The target is the worst corner's figure with a margin of 2.4 uApp,
+14% of it, left for the extraction of the CTLE and the LA, which are still schematics. The
+specification's limit is 80 uApp. At tt the model's vertical eye at the last CTLE stage for the
+80 uApp input is 128.4 mV and the transistors' transient eye 127.5 mV, 0.68% apart
+(``model_check``).
+
+Curves
+------
+
+.. figure:: response.png
+
+   Response from the photocurrent at tt in both settings (``make model-plots``, from the
+   ``sensitivity`` run's logarithmic AC sweep): the photodiode's ladder, the CTLE's gain, which
+   at tt rises 7.5 dB over the decade from 200 MHz to 2 GHz (about 12 dB per decade at its
+   steepest, between 0.5 and 1 GHz), the chain from the photocurrent to the last CTLE stage, and
+   the ladder and chain together, flat within 1 dB from 1 MHz to 1 GHz at 2.5 Gb/s. The chain
+   curves are relative to their value at 158 MHz and 112 MHz.
+
+.. figure:: eyes.png
+
+   Eyes at the sampler input, 80 uApp at 2.5 Gb/s and 40 uApp at 1.25 Gb/s, PRBS7, at tt and at the
+   corner of the smallest eye height (``make eye-plots``, from the ``eye_2g5`` and ``eye_1g25``
+   runs at all four corners).
+
+.. figure:: noise_density.png
+
+   Input-referred noise current density, the output density at the last CTLE stage over the
+   transimpedance from the photocurrent (``make model-plots``, from the ``sensitivity`` run's
+   ``.noise`` sweeps).
+
+.. figure:: ber.png
+
+   The model's BER against the peak-to-peak photocurrent at each corner, at the sampling instant
+   of the sensitivity, with the sensitivity marked (``make model-plots``, from the ``sensitivity``
+   run).
+
+Specification
+-------------
+
+Every row of the specification and the project's own target, at every corner where the row holds:
+the worst value at each corner over the row's settings (rate, mean photocurrent, supply ramp) and
+mismatch samples, in the unit of its limit. "not run" marks a corner where the row sets no limit.
+The values are those of one ``signoff run signoff/viello.toml`` on the sources of this version,
+which ended SIGNOFF PASS, written into the table by ``make table`` (``doc/rows.py``). "Extracted
+core" is the chain with tia_core and ota_pair extracted and the other blocks as schematics.
+
+.. include:: rows.rst
 
 Blocks
 ------

@@ -101,9 +101,12 @@ tia_core and ota_pair drawn and extracted (capacitance only) and the other block
      - With the CTLE boost removed the modelled sensitivity is about 20 uApp, still under
        80 uApp, so a planted CTLE fault fails no row.
      - the faults check fails
-     - A project row holds the model's sensitivity to the design target of 25 uApp at every
-       corner, and the CTLE fault names that row.
-     - not built yet: the model, its row and the CTLE fault are open in ``signoff/pending``
+     - A project row holds the model's sensitivity to the design target at every corner, and the
+       CTLE fault names that row. The target is 19.5 uApp, under the 25 uApp of the plan, because
+       the boost trades ISI against noise and four of the five CTLE slips tried moved the worst
+       corner by 1.1 uApp or less (see the failure log).
+     - row ``sensitivity_target`` (``sensitivity`` bench, every corner) and the fault
+       ``ctle_cap_to_ground`` in the faults check of ``signoff run signoff/viello.toml``
    * - 13
      - Ordinary ladder resistors in the photodiode model add about 0.2 uA rms over 2.5 GHz, which
        the noise rows would count against the receiver.

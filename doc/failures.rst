@@ -3,8 +3,9 @@ Design failures
 
 Each failure met while the first cut of the receiver was designed, with its cause and its fix. The
 block runs were made in scratch decks on the kit's corner models; the chain runs are the project's
-benches through ``signoff sim``. Every row of the specification that has a bench is met with
-tia_core and ota_pair extracted, so no attempt at a missed limit is counted yet.
+benches through ``signoff sim``. Every row of the specification is met with tia_core and
+ota_pair extracted, in one ``signoff run signoff/viello.toml`` that ended SIGNOFF PASS, so no
+attempt at a missed limit is counted.
 
 TIA
 ---
@@ -158,6 +159,45 @@ Replica overshoot grows with the layout
    overshoot rose from 5.8% to 7.6% at ff_cold in the 2.5 Gb/s setting. The row allows 10%, so
    the layout was kept.
 
+Model
+-----
+
+Main cursor taken one bit early
+   The first cut sampled the single-bit response only within the first UI after the bit's start,
+   while the chain's latency to the last CTLE stage is 1.06 UI. The eye was then judged against
+   the bit before, and the model gave 118.2 mV against the transistors' 127.5 mV at tt (7.3%),
+   and 17.07 uApp at tt. The sampling delay is now searched over four UI, as the eye benches
+   search their latency: 128.4 mV (0.68%) and 15.71 uApp.
+
+Noise plot named by its number
+   ``setplot noise1`` found no plot after two AC runs in the same deck, because ngspice numbers
+   each noise plot after the plots before it. The deck prints the total from the current plot
+   and reaches the density with ``setplot previous``.
+
+Line frequencies rounded
+   ``$&f1`` passes a ``.csparam`` to ``ac lin`` with six digits, so the first line sat 2e-5 away
+   from ``f_k``. The model accepts lines within 1e-4 of ``f_k``, which moves no figure.
+
+CTLE slips that leave the sensitivity
+   Of five slips tried in copies of the CTLE, four left the worst corner within 1.1 uApp of the
+   design's 16.86 uApp: the third stage's load switch driven by ``rateb`` (17.93 uApp at ss_hot),
+   the first stage's rate switches driven by ``rate`` (17.17 at ff_cold), and the third or second
+   stage's degeneration capacitor tied to ground (17.28 at ss_hot, and 16.39 at ff_cold, lower
+   than the design's). Less boost lowers the noise about as much as it raises the ISI, because
+   the sensitivity is set mostly by the noise. Only the first stage's degeneration capacitor tied
+   to ground moved it past the design target (21.01 uApp at ss_hot), and it is the planted fault.
+   These runs were ``signoff sim signoff/viello.toml sensitivity`` in scratch copies of the project.
+
+Noise band short of the bit rate
+   The noise benches swept ``dec 50 10e6 2.5e9``, whose last point is 2.40 GHz, because ngspice
+   ends a decade sweep at the last grid point under the stop. The top 4% of the band, where the
+   input-referred density is highest, was left out: ``noise_2g5`` read 0.795 uA at ff_cold for
+   0.811 uA over the whole band, and ``noise_1g25`` 0.251 for 0.258 uA. Every ``.noise`` run now
+   sweeps ``lin 1000`` from 10 MHz to the bit rate, which ends on it. On that sweep ngspice's own
+   integrated total came out NaN once (the model's front-end run at ss_hot, 1.25 Gb/s setting), so
+   the noise benches and the model integrate the density by the trapezoid rule. On a 1 kOhm, 1 pF
+   network that rule gave 61.7313 uV rms against 61.7313 uV from the closed form.
+
 Departures from the plan
 ------------------------
 
@@ -178,3 +218,6 @@ These are not failures of a row, and each is a first-cut result that the next wo
 - The 2.5 Gb/s front end peaks 1.9 dB at ss_hot against the 1.5 dB flatness budget in the
   CTLE's own scratch runs with a behavioural TIA; the eye rows at ss_hot are met.
 - The supply takes 9.6 mW at tt against a planned 16 mW.
+- The model's sensitivity at 2.5 Gb/s is 15.2 to 17.1 uApp over the corners, against about 11 to
+  15 uApp in the plan. The specification's 2 uA of offset costs 4 uApp of it, and the noise over
+  the transimpedance 0.71 to 0.81 uA rms.

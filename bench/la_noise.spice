@@ -1,0 +1,27 @@
+* the limiting amplifier alone, its inputs at the ctle's output common mode, loaded by the sampler
+* the sensitivity command writes the title, $SIGNOFF_HEADER, $SIGNOFF_NETLIST and the parameters
+*   cm (the ctle's output common mode from the front-end run) and the .csparam line fband above it
+.include bench/sampler_load.spice
+
+vdd vdd 0 {vdd}
+vsampler vdds 0 {vdd}
+vcm cm 0 {cm}
+vin inp cm dc 0 ac 1
+
+xbias vdd 0 iref_tia iref_ctle iref_ota iref_la bias
+rtia iref_tia vdd 10k noisy=0
+rctle iref_ctle vdd 10k noisy=0
+rota iref_ota vdd 10k noisy=0
+xla vdd 0 inp cm outp outn iref_la la
+xload vdds 0 outp outn sampler_load
+
+.control
+set num_threads=1
+op
+noise v(outp, outn) vin lin 1000 10e6 $&fband
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata la_noise_density.txt inoise_spectrum
+.endc
+.end

@@ -1,0 +1,158 @@
+Noise and ISI model
+===================
+
+The model in ``model/`` predicts the receiver's sensitivity at a bit error ratio of 1e-12 from
+small-signal runs of its blocks at one corner. It is linear: the chain is taken at its operating
+point, and the eye is judged at the last CTLE stage, ahead of the limiting amplifier.
+
+Sensitivity
+-----------
+
+The sensitivity is the smallest peak-to-peak photocurrent ``A`` of PRBS7 light at 10 dB extinction
+(zeros at ``A/9``), with linear edges of 0.3 UI, at which the eye at the last CTLE stage stays open
+at a BER of 1e-12, that is at ``Q = 7.03``, at the best sampling instant. The offset is the
+specification's residual of 2 uA and the noise is the chain's own.
+
+Equations
+---------
+
+The front end's response from the photocurrent to the last CTLE stage is the product of its
+blocks' responses, each taken in its place in the chain::
+
+    H(f) = H_pd(f) Z_tia(f) A_ctle(f)
+
+``H_pd`` is the photodiode ladder's photocurrent over its value at DC, ``Z_tia`` the TIA's
+differential output (``ref - out``) over the photocurrent, and ``A_ctle`` the last CTLE stage over
+the TIA's output. The pattern repeats every ``N = 127`` bits of ``T``, so the output is held on the
+lines ``f_k = k / (N T)``, ``k = 1 .. 8N`` (to eight times the bit rate). One bit of height 1 with
+linear edges of ``e = 0.3 T`` has the spectrum::
+
+    P(f) = T sinc(f T) sinc(f e) exp(-j pi f T)
+
+and the single-bit response, one bit in every period, is::
+
+    p(t) = sum_k 2 Re[ P(f_k) H(f_k) exp(j 2 pi f_k t) ] / (N T)
+
+The line at zero frequency is left out, because the cancellation loop holds the mean differential
+output at zero. Sampled at a delay ``t_s`` after the start of a bit (searched over four UI, 64
+points a UI), the cursors are ``h_m = p(t_s + m T)`` and the level of bit ``n`` is::
+
+    v_n = A sum_m h_m b_(n-m)
+
+over the periodic pattern ``b``. The vertical eye is the least one less the greatest zero,
+``E(t_s) = min v_n (b_n = 1) - max v_n (b_n = 0)``, and the ISI is the peak distortion
+``sum_(m>0) |h_m - h_bar|`` about the mean ``h_bar`` of the other cursors, which the loop's removal
+of the pattern's mean shifts alike.
+
+The noise at the last CTLE stage is Gaussian with::
+
+    sigma^2 = integral from 10 MHz to R of S_ctle(f) df + integral from 10 MHz to R of S_la(f) df
+
+``S_ctle`` is the ``.noise`` power density at the last CTLE stage with the whole front end,
+``S_la`` the LA's input-referred power density, and ``R`` the bit rate, the band of the noise
+rows. Each is recorded on 1000 even points that end on ``R`` and integrated by the trapezoid rule. The offset is the
+specification's limit referred through the midband transimpedance::
+
+    v_os = 2 uA |Z_tia A_ctle|(f_m),  f_m = sqrt(10 MHz R)
+
+which is 158 MHz at 2.5 Gb/s and 112 MHz at 1.25 Gb/s. Each level loses ``v_os`` and the BER is
+the mean over the pattern::
+
+    BER(A, t_s) = (1/N) sum_n Q((s_n v_n - v_os) / sigma),  Q(x) = erfc(x / sqrt 2) / 2
+
+with ``s_n = +1`` for a one and ``-1`` for a zero. The sensitivity is the least ``A`` with
+``BER(A, t_s) = Q(7.03)`` over ``t_s``. With no ISI and no offset the levels are ``+-A Zt / 2``
+and the sensitivity is ``2 Q sigma / Zt``; the offset adds ``2 v_os / Zt``.
+
+Block runs
+----------
+
+The ``sensitivity`` bench is a command, ``python3 -m model.sensitivity``, that signoff runs at each
+corner with the cells tia_core, ctle, ota_pair, la and bias (tia_core and ota_pair extracted). It
+writes its decks around the corner's ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` in
+``$SIGNOFF_DIR``, and stops with no figure if ngspice fails, a record is missing or garbled, or the
+eye is closed. For each rate setting:
+
+* ``bench/frontend_small_signal.spice``: the receiver with the photodiode and the sampler load at
+  a mean photocurrent, closed loop. An AC run on the lines ``f_k`` records the photocurrent, the
+  TIA's output and the last CTLE stage; a second AC run from 1 MHz to 20 GHz records the same for
+  the datasheet; a ``.noise`` run records ``S_ctle``. The CTLE's output common mode is printed for
+  the next run.
+* ``bench/la_noise.spice``: the LA alone with its bias, its inputs at that common mode, loaded by
+  the sampler; a ``.noise`` run records ``S_la``.
+
+The runs sit at the mean photocurrent of the input at the sensitivity: the first at the binding
+input's mean (48.9 uA at 2.5 Gb/s, 24.4 uA at 1.25 Gb/s), each next one at the mean of the figure
+before, until two figures agree within 2% (at most four). In the run below the second pass ended
+it at every corner, and the first pass was within 1.1% of it.
+
+The ``model_check`` bench (``python3 -m model.check``, tt) runs the front-end deck at the 80 uApp
+input's mean, takes the model's eye for 80 uApp at 2.5 Gb/s, and runs ``bench/ctle_eye.spice``, a
+noiseless transient of the whole receiver with the same PRBS7 light recorded at the last CTLE
+stage. ``measure/eye.py`` measures that record's vertical eye as the eye benches do. The bench
+prints ``eye_error_pct``, the absolute difference in percent of the transistors' eye.
+
+What the model leaves out
+-------------------------
+
+* The sampler's own noise. The sampler decides after the LA, whose gain divides its
+  input-referred noise at the last CTLE stage, so it is left out with the LA's nonlinearity.
+* The photocurrent's shot noise. The bench photodiode carries none, as in the noise rows. At the
+  sensitivity's mean of about 10 uA it would be ``sqrt(2 q I R)`` = 0.09 uA rms at 2.5 Gb/s,
+  about 1% of the chain's noise power.
+* Mismatch. The offset term is the specification's 2 uA, not a drawn sample; the offset row
+  judges the mismatch on transistors.
+* Large-signal effects: the CTLE's compression and the loop's response to the data. The model is
+  linear at its operating point; ``model_check`` measures what this costs at 80 uApp.
+* Timing: the model's eye is vertical only. The eye width and jitter are judged on the transistors.
+* Noise under 10 MHz and patterns longer than PRBS7. The band starts at 10 MHz as the noise rows
+  do, and the pattern's lowest line is ``R / 127``.
+
+Figures
+-------
+
+From the ``sensitivity`` (all four corners) and ``model_check`` (tt) benches of one ``signoff run
+signoff/viello.toml`` on the sources of this version, extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sensitivity, 2.5 Gb/s
+     - Sensitivity, 1.25 Gb/s
+     - sigma, 2.5 Gb/s
+     - Zt at 158 MHz
+     - v_os
+     - Eye over main cursor
+   * - tt
+     - 15.88 uApp
+     - 7.74 uApp
+     - 1.370 mV
+     - 1.747 kOhm
+     - 3.49 mV
+     - 0.919
+   * - ss_cold
+     - 15.21 uApp
+     - 7.60 uApp
+     - 0.914 mV
+     - 1.279 kOhm
+     - 2.56 mV
+     - 0.920
+   * - ss_hot
+     - 16.14 uApp
+     - 7.90 uApp
+     - 1.510 mV
+     - 2.065 kOhm
+     - 4.13 mV
+     - 0.855
+   * - ff_cold
+     - 17.11 uApp
+     - 8.12 uApp
+     - 1.111 mV
+     - 1.376 kOhm
+     - 2.75 mV
+     - 0.880
+
+The columns after the two sensitivities are for 2.5 Gb/s. The LA adds 0.10 to 0.20 mV rms to
+``sigma``, 1.6 to 5.3% of its power. At tt the model's eye at the last CTLE stage for 80 uApp is
+128.4 mV and the transistors' 127.5 mV, 0.68% apart.

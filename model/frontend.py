@@ -1,0 +1,154 @@
+"""The front end's block records, as the model reads them, and the figures that it draws from them."""
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.integrate import trapezoid
+
+from measure import prbs
+from measure.record import RecordError, read
+from model import link
+
+RESPONSIVITY = 51e-3
+LIGHT_PER_VOLT = 1e-3
+EXTINCTION_DB = 10.0
+OFFSET_A = 2e-6
+BAND_LOW = 10e6
+BITS = 127
+LINES_PER_RATE = 8
+
+RESPONSE_COLUMNS = ["frequency", "ipd_re", "ipd_im", "tia_re", "tia_im", "ctle_re", "ctle_im"]
+CTLE_NOISE_COLUMNS = ["frequency", "onoise_spectrum"]
+LA_NOISE_COLUMNS = ["frequency", "inoise_spectrum"]
+_FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+@dataclass
+class FrontEnd:
+    """The front end at one corner, rate setting and operating point."""
+    rate: float
+    frequency: np.ndarray
+    ladder: np.ndarray          # H_pd(f): photocurrent over its value at DC for the same light
+    transimpedance: np.ndarray  # Z_tia(f): the TIA's differential output over the photocurrent, ohm
+    equalizer: np.ndarray       # A_ctle(f): the last CTLE stage over the TIA's output
+    ctle_noise: float           # rms output noise at the last CTLE stage, 10 MHz to the bit rate, V
+    la_noise: float             # rms input-referred noise of the LA over the same band, V
+
+    @property
+    def response(self):
+        """H(f) = H_pd(f) Z_tia(f) A_ctle(f), volts at the last CTLE stage per ampere of photocurrent."""
+        return self.ladder * self.transimpedance * self.equalizer
+
+    @property
+    def sigma(self):
+        return float(np.hypot(self.ctle_noise, self.la_noise))
+
+    @property
+    def midband(self):
+        """sqrt(10 MHz x bit rate): the noise band's middle on a log scale."""
+        return float(np.sqrt(BAND_LOW * self.rate))
+
+    @property
+    def zt_mid(self):
+        """|Z_tia A_ctle| at the midband frequency, ohm."""
+        magnitude = np.abs(self.transimpedance * self.equalizer)
+        return float(np.exp(np.interp(np.log(self.midband), np.log(self.frequency), np.log(magnitude))))
+
+    @property
+    def offset(self):
+        """The specification's residual offset of 2 uA referred through the midband transimpedance, V."""
+        return OFFSET_A * self.zt_mid
+
+
+def lines(rate):
+    """(f1, count): the lines k f1 of the periodic PRBS7 pattern that the AC run must hold, up to 8 times the bit rate."""
+    f1 = rate / BITS
+    return f1, BITS * LINES_PER_RATE
+
+
+def mean_current(ipp):
+    """Mean photocurrent of an input of ipp peak to peak at 10 dB extinction."""
+    zero, one = prbs.levels(ipp, EXTINCTION_DB)
+    return (zero + one) / 2
+
+
+def light_volts(current):
+    """The light source's volts for a photocurrent at DC (1 V is 1 mW)."""
+    return current / RESPONSIVITY / LIGHT_PER_VOLT
+
+
+def figure(log_path, name):
+    """A 'name = number' line of a block run's log."""
+    try:
+        text = Path(log_path).read_text()
+    except OSError as error:
+        raise RecordError(f"cannot read {log_path}: {error.strerror}") from None
+    values = [m.group(2) for m in map(_FIGURE.match, text.splitlines()) if m and m.group(1) == name]
+    if len(values) != 1:
+        raise RecordError(f"{log_path}: {len(values)} lines '{name} = number', expected one")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise RecordError(f"{log_path}: '{name} = {values[0]}' is not a number") from None
+    if not np.isfinite(value) or value <= 0:
+        raise RecordError(f"{log_path}: {name} = {value} is not a positive figure")
+    return value
+
+
+def band_rms(path, columns, rate):
+    """sqrt of the integral of a noise density record (V/sqrt(Hz)) from 10 MHz to the bit rate, by the trapezoid rule."""
+    data = read(path, columns)
+    frequency, density = data[:, 0], data[:, 1]
+    if len(data) < 100 or not np.isclose(frequency[0], BAND_LOW, rtol=1e-6) or not np.isclose(frequency[-1], rate, rtol=1e-6):
+        raise RecordError(f"{path}: {len(data)} points from {frequency[0]:.6e} to {frequency[-1]:.6e} Hz, "
+                          f"expected 100 or more over the band {BAND_LOW:.6e} to {rate:.6e} Hz")
+    if np.any(density <= 0):
+        raise RecordError(f"{path}: a density that is not positive")
+    return float(np.sqrt(trapezoid(density ** 2, frequency)))
+
+
+def load(rate, response_path, ctle_noise_path, la_noise_path):
+    """The front end from its block records: the AC run's lines and the two noise densities."""
+    data = read(response_path, RESPONSE_COLUMNS)
+    f1, count = lines(rate)
+    expected = f1 * np.arange(1, count + 1)
+    if len(data) != count or not np.allclose(data[:, 0], expected, rtol=1e-4):
+        raise RecordError(f"{response_path}: the frequencies are not the {count} lines k x {f1:.6e} Hz")
+    ipd = data[:, 1] + 1j * data[:, 2]
+    tia = data[:, 3] + 1j * data[:, 4]
+    ctle = data[:, 5] + 1j * data[:, 6]
+    if np.any(ipd == 0) or np.any(tia == 0):
+        raise RecordError(f"{response_path}: a block passes nothing at some line")
+    dc_current = RESPONSIVITY * LIGHT_PER_VOLT
+    return FrontEnd(rate=rate, frequency=data[:, 0], ladder=ipd / dc_current, transimpedance=tia / ipd,
+                    equalizer=ctle / tia, ctle_noise=band_rms(ctle_noise_path, CTLE_NOISE_COLUMNS, rate),
+                    la_noise=band_rms(la_noise_path, LA_NOISE_COLUMNS, rate))
+
+
+def pulse(front):
+    """The single-bit response of the light's PRBS7 pattern with 0.3 UI edges, per ampere peak to peak.
+
+    The cancellation loop holds the mean differential output at zero, so the line at zero frequency carries nothing.
+    """
+    return link.pulse_response(front.response, 1 / front.rate, BITS, prbs.EDGE_UI, dc=0.0)
+
+
+def pattern():
+    return np.asarray(prbs.prbs7(BITS))
+
+
+def analyse(front):
+    """Sensitivity, eye and noise figures of one front end."""
+    shape = pulse(front)
+    bits = pattern()
+    amplitude, delay = link.sensitivity(shape, bits, front.sigma, front.offset)
+    best, eye, cursor = link.best_phase_eye(shape, bits)
+    if cursor[0] <= 0 or eye <= 0:
+        raise link.ModelError("the chain's eye at the last CTLE stage is closed or inverted")
+    # the loop removes the pattern's mean, which shifts every cursor alike and leaves the eye as it is
+    baseline = float(np.mean(cursor[1:]))
+    return {"sens_a": amplitude, "delay": delay, "eye_v_per_a": eye, "main_v_per_a": float(cursor[0] - baseline),
+            "isi_v_per_a": link.isi(cursor, baseline), "sigma_v": front.sigma, "offset_v": front.offset, "zt_ohm": front.zt_mid,
+            "pulse": shape}

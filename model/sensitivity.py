@@ -1,0 +1,80 @@
+"""sensitivity: the front end's block runs at this corner, then the model's sensitivity at BER 1e-12 for both rates.
+
+The AC and noise runs sit at the mean photocurrent of the input at the sensitivity: the first at the
+binding input's mean, each next one at the mean of the figure before, until two agree within 2%.
+"""
+
+import sys
+
+import numpy as np
+
+from measure.record import RecordError, fail
+from model import frontend, link, spice
+
+RATES = {"2g5": (2.5e9, 1, 80e-6), "1g25": (1.25e9, 0, 40e-6)}
+PASSES = 4
+AGREE = 0.02
+
+
+def block_runs(folder, rate, setting, current):
+    """The front end's AC and noise runs and the LA's noise run, at one photocurrent; the FrontEnd they make."""
+    f1, count = frontend.lines(rate)
+    text = spice.deck(f"front end, {rate / 1e9:g} gb/s setting, {current * 1e6:.3f} ua mean",
+                      "bench/frontend_small_signal.spice",
+                      params=[("light", frontend.light_volts(current)), ("setting", setting)],
+                      csparams=[("f1", f1), ("lines", count), ("fstop", f1 * count), ("fband", rate)])
+    log = spice.run(folder, "frontend", text, expect=["response_lines.txt", "response_sweep.txt", "noise_density.txt"])
+    cm = frontend.figure(log, "ctle_cm")
+    text = spice.deck(f"la noise, inputs at {cm:.4f} v", "bench/la_noise.spice",
+                      params=[("cm", cm)], csparams=[("fband", rate)])
+    spice.run(folder, "la", text, expect=["la_noise_density.txt"])
+    return frontend.load(rate, folder / "response_lines.txt", folder / "noise_density.txt", folder / "la_noise_density.txt")
+
+
+def solve(folder, rate, setting, start):
+    """(front end, analysis) with the runs at the mean photocurrent of the sensitivity."""
+    current = frontend.mean_current(start)
+    previous = None
+    for _ in range(PASSES):
+        front = block_runs(folder, rate, setting, current)
+        result = frontend.analyse(front)
+        print(f"{rate / 1e9:g} gb/s at {current * 1e6:.2f} ua mean: {result['sens_a'] * 1e6:.3f} uapp", file=sys.stderr)
+        if previous is not None and abs(result["sens_a"] - previous) <= AGREE * previous:
+            return front, result
+        previous = result["sens_a"]
+        current = frontend.mean_current(previous)
+    raise link.ModelError(f"the sensitivity moved by more than {AGREE:.0%} after {PASSES} operating points")
+
+
+def write_ber(path, front, result):
+    """log10 BER against the peak-to-peak photocurrent at the sensitivity's sampling delay, for the datasheet."""
+    amplitudes = np.linspace(0.5, 2.0, 61) * result["sens_a"]
+    curve = link.ber_curve(result["pulse"], frontend.pattern(), front.sigma, front.offset, amplitudes, result["delay"])
+    rows = ["ipp_ua log10_ber"] + [f"{a * 1e6:.4f} {b:.4f}" for a, b in zip(amplitudes, curve)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def main():
+    try:
+        _, _, folder = spice.environment()
+        lines = []
+        for tag, (rate, setting, start) in RATES.items():
+            front, result = solve(folder / tag, rate, setting, start)
+            write_ber(folder / tag / "ber.txt", front, result)
+            suffix = "" if tag == "2g5" else f"_{tag}"
+            lines += [f"sens{suffix}_uapp = {result['sens_a'] * 1e6:.3f}",
+                      f"zt_kohm_{tag} = {result['zt_ohm'] / 1e3:.4f}",
+                      f"sigma_mv_{tag} = {result['sigma_v'] * 1e3:.4f}",
+                      f"la_noise_mv_{tag} = {front.la_noise * 1e3:.4f}",
+                      f"offset_mv_{tag} = {result['offset_v'] * 1e3:.4f}",
+                      f"main_cursor_kohm_{tag} = {result['main_v_per_a'] / 1e3:.4f}",
+                      f"isi_kohm_{tag} = {result['isi_v_per_a'] / 1e3:.4f}",
+                      f"eye_kohm_{tag} = {result['eye_v_per_a'] / 1e3:.4f}"]
+    except (RecordError, link.ModelError) as error:
+        fail(str(error))
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

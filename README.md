@@ -30,11 +30,12 @@ The core is drawn: tia_core (the TIA, its half-scale replica and the cancellatio
 ota_pair (the offset loop's input pair) are common-centroid layouts in `layout/`, each signed off
 by its own configuration with zero DRC errors, an LVS match and capacitance extraction. Every chain
 bench simulates their extracted netlists, with the other blocks as schematics with estimated wire
-loads ("extracted core" below). The chain figures were made by
-`signoff sim signoff/viello.toml BENCH --corner CORNER`, one run for each bench at each of the
-corners tt, ss_cold, ss_hot and ff_cold, which is what `signoff run signoff/viello.toml` runs in
-CI. The offset row draws its 30 mismatch samples at every corner. The model rows have no figure
-yet.
+loads ("extracted core" below). The chain figures were made by one
+`signoff run signoff/viello.toml`, which runs each bench at the corners tt, ss_cold, ss_hot and
+ff_cold and ended SIGNOFF PASS, on the sources of this version. The offset row draws its 30
+mismatch samples at every corner. The model rows come from the
+noise and ISI model in `model/` (`doc/model.rst`), whose parameters are the AC and `.noise` runs
+that its own benches make at each corner on the same netlists.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -44,19 +45,26 @@ yet.
 | eye_2g5_width | at least 0.6 UI | 0.846 UI | ss_hot | extracted core |
 | eye_1g25_height | at least 200 mV | 400 mV | ss_cold | extracted core |
 | eye_1g25_width | at least 0.6 UI | 0.935 UI | ss_hot | extracted core |
-| noise_2g5 | at most 1.2 uA rms | 0.795 uA rms | ff_cold | extracted core, .noise |
-| noise_1g25 | at most 0.7 uA rms | 0.251 uA rms | ff_cold | extracted core, .noise |
+| noise_2g5 | at most 1.2 uA rms | 0.811 uA rms | ff_cold | extracted core, .noise |
+| noise_1g25 | at most 0.7 uA rms | 0.258 uA rms | ff_cold | extracted core, .noise |
 | offset | within 2 uA, 3 sigma | -0.62 uA | ss_cold, 2.5 Gb/s, 30 samples | extracted core, mismatch |
 | power_2g5 | at most 36 mW | 9.62 mW | tt | extracted core |
 | tia_stability | at most 10% | 5.54% | ff_cold, 2.5 Gb/s | extracted core |
 | replica_stability | at most 10% | 7.62% | ff_cold, 2.5 Gb/s | extracted core |
 | oc_loop_stability | at least 60 deg | 69.88 deg | ss_cold, dark, 2.5 Gb/s | extracted core |
 | bias_startup | at most 5 us | 0.30 us | ss_cold, 1 us ramp | schematic (bias alone) |
-| sensitivity_2g5 | at most 80 uApp | not built | | model |
-| model_agreement | at most 10% | not built | | model |
+| sensitivity_2g5 | at most 80 uApp | 17.11 uApp | ff_cold | model, extracted core |
+| model_agreement | at most 10% | 0.68% | tt | model against extracted core |
 | eye_3g2_height (stretch) | at least 200 mV | 265 mV | ss_cold | extracted core |
 | eye_3g2_width (stretch) | at least 0.6 UI | 0.768 UI | ss_hot | extracted core |
-| sensitivity_2g5_stretch | at most 50 uApp | not built | | model |
+| sensitivity_2g5_stretch | at most 50 uApp | 17.11 uApp | ff_cold | model, extracted core |
+
+The model's sensitivity at 1.25 Gb/s is 7.60 to 8.12 uApp over the corners. The project holds the
+model's 2.5 Gb/s sensitivity to its own design target at every corner, in `signoff/viello.toml`:
+
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| sensitivity_target | at most 19.5 uApp | 17.11 uApp | ff_cold | model, extracted core |
 
 The drawn cells have one row of the project's own each, made by `signoff run` on their
 configurations at every corner:
@@ -76,14 +84,16 @@ ngspice 45, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` judges e
 the specification's limits. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means
 that everything that failed is listed in `signoff/pending`.
 
-The Makefile builds a Python virtual environment from `requirements.txt` (numpy, pytest,
-matplotlib) outside the tree, in `$TMPDIR/viello-venv` or `$VIELLO_VENV`, and runs every Python
-step in it, so a fresh clone needs nothing else:
+The Makefile builds a Python virtual environment from `requirements.txt` (numpy, scipy, pytest,
+matplotlib, pillow) outside the tree, in `$TMPDIR/viello-venv` or `$VIELLO_VENV`, and runs every
+Python step in it, so a fresh clone needs nothing else:
 
 ```
 make         # stimuli and the layouts of the drawn cells, into build/
-make test    # tests of the stimulus and measurement code, and of the photodiode model
+make test    # tests of the stimulus, measurement and model code, and of the photodiode model
 make eye     # the 2.5 Gb/s eye at tt
+make plots   # the datasheet's curves, from their runs at the four corners
+make table   # the datasheet's table of every row, from the last signoff run of signoff/viello.toml
 ```
 
 `make signoff` runs the whole sign-off, every configuration in `signoff/`, and `.ci/run` does
@@ -97,7 +107,8 @@ everything that CI does. One bench at one corner runs with
 | design | one subcircuit a file: tia_core, tia, ctle, ota_pair, offset_loop, la, bias and the top viello |
 | bench | the testbenches and the bench fixtures (photodiode model, sampler load) |
 | measure | stimulus generator and the measurements that the benches' post scripts run |
+| model | the noise and ISI model and its two command benches, sensitivity and model_check |
 | layout | one klayout.db script for each drawn cell (tia_core, ota_pair) |
 | signoff | the sign-off configuration, the specification's limits and the open items |
-| tests | tests of the measurement code, their cases and the planted faults |
-| doc | datasheet, design review and failure log |
+| tests | tests of the measurement and model code, their cases and the planted faults |
+| doc | datasheet, model, design review, failure log, and the scripts that draw their plots and table |
