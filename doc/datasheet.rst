@@ -191,6 +191,9 @@ Blocks
      - constant-gm core with an rppd resistor, a start-up branch, and four PMOS outputs of 50 uA
        at tt (30 uA at ss_cold, 51 uA at ss_hot)
 
+The stability of the LA's swing-replica loop is not shown by any bench yet; it was checked only
+in scratch runs while designing, and is an open item.
+
 The start-up of the bias settles within 0.3 us of the end of a 1 us supply ramp at every corner,
 and is settled before the end of a 1 ms ramp.
 

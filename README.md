@@ -74,6 +74,10 @@ configurations at every corner:
 | signoff/tia_core.toml | tia_bandwidth, main TIA with the photodiode and the CTLE load, 2.5 Gb/s | at least 1.1 GHz | 1.116 GHz | ss_hot | tia_core extracted, tia and CTLE schematic |
 | signoff/ota_pair.toml | pair_offset, 30 mismatch samples, 3 sigma | within 3 mV | -2.07 mV | ss_cold | ota_pair extracted, mismatch |
 
+One part of the specification is not built: no bench shows the phase margin of the LA's
+swing-replica loop at the corners (it was checked only in scratch runs while designing), and it
+stands in `signoff/pending`.
+
 The datasheet is `doc/datasheet.rst`. The design review of the plan is `doc/design_review.rst`,
 and the failures met while designing are in `doc/failures.rst`.
 
