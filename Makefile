@@ -12,7 +12,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 stimuli := $(STIM)/prbs7_2g5.spice $(STIM)/prbs7_1g25.spice $(STIM)/prbs7_3g2.spice
 layouts := $(GDS)/tia_core.gds $(GDS)/ota_pair.gds
 
-.PHONY: all venv test eye layout layout-plots model-runs eye-runs model-plots eye-plots plots table signoff clean
+.PHONY: all venv test eye layout layout-plots model-runs eye-runs model-plots eye-plots plots table crossed op-grid signoff clean
 
 all: $(stimuli) layout
 
@@ -72,6 +72,28 @@ model-plots: model-runs
 eye-plots: eye-runs
 	$(PYTHON) doc/plot_eye.py doc/eyes.png --rate "2.5 Gb/s" $(STIM)/prbs7_2g5.json $(EYE_2G5) \
 		--rate "1.25 Gb/s" $(STIM)/prbs7_1g25.json $(EYE_1G25)
+
+# each block's shortest bench and the chain's eyes at the crossed corners, outside CI; the
+# printed figures go to build/crossed and the record to the datasheet
+CROSSED := $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossed/corners.toml | paste -sd,)
+CROSSED_BENCHES := tia_step oc_loop la_loop bias_startup sensitivity noise_2g5 noise_1g25 eye_2g5 eye_1g25
+
+crossed: all
+	@mkdir -p build/crossed
+	signoff sim crossed/tia_core.toml tia_bw --corner $(CROSSED) | tee build/crossed/tia_bw.txt
+	for bench in $(CROSSED_BENCHES); do \
+		signoff sim crossed/viello.toml $$bench --corner $(CROSSED) | tee build/crossed/$$bench.txt; \
+	done
+
+# the closed loop's operating point over every corner, supply and photocurrent, outside CI
+op-grid: all
+	@mkdir -p build/crossed
+	signoff sim crossed/viello.toml oc_loop --at vdd=1.08,1.14,1.2,1.26,1.32 --at imean=0,2.5e-5,5e-5,1e-4,1.5e-4 \
+		| tee build/crossed/op_grid_oc_loop.txt
+	for bench in noise_2g5 noise_1g25; do \
+		signoff sim crossed/viello.toml $$bench --at vdd=1.08,1.14,1.2,1.26,1.32 | tee build/crossed/op_grid_$$bench.txt; \
+	done
+	signoff sim crossed/viello.toml eye_2g5 --at vdd=1.08,1.2,1.32 | tee build/crossed/op_grid_eye_2g5.txt
 
 # the datasheet's table of every row, from the last whole run of signoff/viello.toml
 table:

@@ -18,7 +18,7 @@ xpd light pd vpd photodiode
 xdut vdd 0 vpd pd rate outp outn viello
 
 * a start for the operating point near the balanced loop, which the solver misses at some corners
-.nodeset v(outp)=1 v(outn)=1 v(xdut.vcan)=0.6 v(xdut.xchain.tia_out)=0.73 v(xdut.xchain.tia_ref)=0.73
+.nodeset v(outp)={vdd-0.12} v(outn)={vdd-0.12} v(xdut.vcan)=0.6 v(xdut.xchain.tia_out)=0.73 v(xdut.xchain.tia_ref)=0.73
 xload vdds 0 outp outn sampler_load
 
 .control

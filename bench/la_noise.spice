@@ -12,7 +12,7 @@ xbias vdd 0 iref_tia iref_ctle iref_ota iref_la bias
 rtia iref_tia vdd 10k noisy=0
 rctle iref_ctle vdd 10k noisy=0
 rota iref_ota vdd 10k noisy=0
-xla vdd 0 inp cm outp outn iref_la la
+xla vdd 0 inp cm outp outn iref_la vg3 vg3 la
 xload vdds 0 outp outn sampler_load
 
 .control

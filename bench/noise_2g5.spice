@@ -17,10 +17,12 @@ xpd light pd vpd photodiode
 xdut vdd 0 vpd pd rate outp outn viello
 
 * a start for the operating point near the balanced loop, which the solver misses at some corners
-.nodeset v(outp)=1 v(outn)=1 v(xdut.vcan)=0.6 v(xdut.xchain.tia_out)=0.73 v(xdut.xchain.tia_ref)=0.73
+.nodeset v(outp)={vdd-0.12} v(outn)={vdd-0.12} v(xdut.vcan)=0.6 v(xdut.xchain.tia_out)=0.73 v(xdut.xchain.tia_ref)=0.73
 xload vdds 0 outp outn sampler_load
 
 .control
+* spice's default tolerance, as the analysis is linear: at 1e-4 the closed loop's operating point was missed in slow, cold cases
+option reltol=1e-3
 op
 ac lin 1 158e6 158e6
 let zt = abs((v(xdut.xchain.ctle_outp) - v(xdut.xchain.ctle_outn)) / i(v.xpd.vsense))

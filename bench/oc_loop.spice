@@ -18,14 +18,16 @@ xdut vdd 0 vpd pd rate outp outn vcan_ota vcan viello_chain
 lhold vcan_ota vcan 1g
 
 * a start for the operating point near the balanced loop, which the solver misses at some corners
-.nodeset v(outp)=1 v(outn)=1 v(vcan)=0.6 v(vcan_ota)=0.6 v(xdut.tia_out)=0.73 v(xdut.tia_ref)=0.73
+.nodeset v(outp)={vdd-0.12} v(outn)={vdd-0.12} v(vcan)=0.6 v(vcan_ota)=0.6 v(xdut.tia_out)=0.73 v(xdut.tia_ref)=0.73
 cinject vcan inject 1
 vinject inject 0 dc 0 ac 1
 xload vdds 0 outp outn sampler_load
 
 .control
-op
-
+set num_threads=1
+* spice's default tolerance, as the analysis is linear: at 1e-4 the closed loop's operating point was missed in slow, cold cases
+option reltol=1e-3
+* no op of its own: after one, the ac analysis's own op failed at ss, 1.32 v, -40 c
 ac dec 20 0.1 1e9
 let loop = -v(vcan_ota) / v(vcan)
 let loop_re = real(loop)

@@ -19,7 +19,7 @@ xdut vdd 0 vpd pd rate outp outn vcan_ota vcan viello_chain
 lhold vcan_ota vcan 1g
 
 * a start for the operating point near the balanced loop, which the solver misses at some corners
-.nodeset v(outp)=1 v(outn)=1 v(vcan)=0.6 v(vcan_ota)=0.6 v(xdut.tia_out)=0.73 v(xdut.tia_ref)=0.73
+.nodeset v(outp)={vdd-0.12} v(outn)={vdd-0.12} v(vcan)=0.6 v(vcan_ota)=0.6 v(xdut.tia_out)=0.73 v(xdut.tia_ref)=0.73
 xload vdds 0 outp outn sampler_load
 
 .control

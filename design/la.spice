@@ -1,4 +1,5 @@
-.subckt la vdd vss inp inn outp outn iref
+* the swing-replica loop in two parts, amplifier side vg3 and replica side vgr, joined by the user, so that a testbench can break it
+.subckt la vdd vss inp inn outp outn iref vg3 vgr
 * wire loads at 0.1 fF/um
 cw_iref iref vss 6f $ 60 um to the tail gates
 cw_o1p o1p vss 2f $ 20 um
@@ -41,7 +42,7 @@ xrl3p vdd outp vss rppd w=4u l=11.2u $ 740 ohm unit of the replica
 xrl3n vdd outn vss rppd w=4u l=11.2u $ 740 ohm unit of the replica
 
 * swing replica, i*r held at 0.24 vdd
-xmr pr vg3 vss vss sg13_lv_nmos w=19u l=0.5u ng=2
+xmr pr vgr vss vss sg13_lv_nmos w=19u l=0.5u ng=2
 xpr1 pr pr vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 xpr2 yr pr vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 xrr1 yr r1 vss rppd w=2u l=11.2u $ four units in series are 8 times the load

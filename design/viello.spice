@@ -10,7 +10,7 @@ xchain vdd vss vpd pd rate outp outn vcan vcan viello_chain
 xbias vdd vss iref_tia iref_ctle iref_ota iref_la bias
 xtia vdd vss vpd rate pd tia_out tia_ref vcan iref_tia tia
 xctle vdd vss rate tia_ref tia_out ctle_outp ctle_outn iref_ctle ctle
-xla vdd vss ctle_outp ctle_outn outp outn iref_la la
+xla vdd vss ctle_outp ctle_outn outp outn iref_la la_vg3 la_vg3 la
 xloop vdd vss outp outn vcan_ota iref_ota offset_loop
 
 cw_pd pd vss 3f $ 30 um from the photodiode

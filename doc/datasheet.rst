@@ -155,14 +155,95 @@ Curves
 Specification
 -------------
 
-Every row of the specification and the project's own target, at every corner where the row holds:
-the worst value at each corner over the row's settings (rate, mean photocurrent, supply ramp) and
-mismatch samples, in the unit of its limit. "not run" marks a corner where the row sets no limit.
-The values are those of one ``signoff run signoff/viello.toml`` on the sources of this version,
-which ended SIGNOFF PASS, written into the table by ``make table`` (``doc/rows.py``). "Extracted
-core" is the chain with tia_core and ota_pair extracted and the other blocks as schematics.
+Every row of the specification and the project's own rows, at every corner where the row holds:
+the worst value at each corner over the row's settings (rate, mean photocurrent, supply ramp,
+differential input, supply) and mismatch samples, in the unit of its limit. "not run" marks a
+corner where the row sets no limit. ``oc_loop_stability_ss_cold_hv`` is the offset loop at the
+ss_cold devices, passives and temperature with the supply raised to 1.32 V. The values are those
+of one ``signoff run signoff/viello.toml`` on the sources of this version, which ended SIGNOFF
+PASS, written into the table by ``make table`` (``doc/rows.py``). "Extracted core" is the chain
+with tia_core and ota_pair extracted and the other blocks as schematics.
 
 .. include:: rows.rst
+
+Crossed corners
+---------------
+
+The four corners above pair slow devices with slow passives and fast with fast. ``make crossed``
+runs each block's shortest bench and the chain's eyes and noise once more, outside CI, at ten
+corners that cross them within the specification's supply and temperature ranges
+(``crossed/corners.toml``): ss at -40 C and 1.32 V with wcs passives (ss_cold_hv); ff at 85 C and
+1.08 V with bcs (ff_hot_lv) and with wcs (ff_hot_lv_wcs); ss with bcs passives at -40 C and at
+85 C, 1.08 V (ss_cold_bcs, ss_hot_bcs); ff with wcs at -40 C, 1.32 V (ff_cold_wcs); and the
+skewed devices sf and fs at -40 C, 1.08 V with wcs (sf_cold_lv, fs_cold_lv) and at 85 C, 1.32 V
+with bcs (sf_hot_hv, fs_hot_hv). Every row below holds at all ten, on the same netlists as in CI
+(the core extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst of the ten
+     - Where
+   * - tia_bandwidth (signoff/tia_core.toml)
+     - at least 1.1 GHz
+     - 1.184 GHz
+     - ff_hot_lv_wcs
+   * - tia_stability, replica_stability
+     - at most 10%
+     - 6.44%, 8.00%
+     - ss_cold_hv, 2.5 Gb/s
+   * - oc_loop_stability
+     - at least 60 deg
+     - 69.6 deg
+     - fs_cold_lv, dark, 2.5 Gb/s
+   * - la_replica_stability
+     - at least 60 deg
+     - 80.2 deg
+     - ff_cold_wcs
+   * - bias_startup
+     - at most 5 us
+     - 0.27 us
+     - ss_cold_bcs, 1 us ramp
+   * - sensitivity_2g5, sensitivity_target
+     - at most 80 and 19.5 uApp
+     - 17.43 uApp
+     - sf_hot_hv
+   * - noise_2g5
+     - at most 1.2 uA rms
+     - 0.865 uA rms
+     - sf_hot_hv
+   * - noise_1g25
+     - at most 0.7 uA rms
+     - 0.272 uA rms
+     - sf_hot_hv
+   * - function_2g5, function_1g25
+     - 0 errors
+     - 0 errors
+     - all ten
+   * - eye_2g5_height, eye_2g5_width
+     - at least 200 mV, 0.6 UI
+     - 297.7 mV, 0.857 UI
+     - ss_cold_bcs, ff_hot_lv_wcs
+   * - eye_1g25_height, eye_1g25_width
+     - at least 200 mV, 0.6 UI
+     - 309.7 mV, 0.938 UI
+     - ss_cold_bcs, ss_hot_bcs
+
+The smallest eyes of all fourteen corners are at ss_cold_bcs, 80 mV under the locked ss_cold. Low
+resistors there lower the gain of the TIA, the CTLE and the LA at once: the transimpedance to the
+last CTLE stage at 158 MHz is 0.96 kOhm against 1.28 kOhm at ss_cold (noise_2g5). That is the
+likely cause; it was not isolated further. The LA's swing-replica loop still regulates there, with
+41 dB of loop gain. The power at fs_hot_hv, the highest of the ten, is 15.8 mW.
+
+Two runs of the first ``make crossed`` lost the closed loop's operating point (oc_loop at
+ss_cold_hv, 150 uA, 1.25 Gb/s; eye_2g5 at ss_cold_bcs); the failure log records the cause and the
+fix, and the first case is kept as the row ``oc_loop_stability_ss_cold_hv``. ``make op-grid``
+solves the closed loop over every corner, five supplies from 1.08 to 1.32 V and, for oc_loop,
+five photocurrents from dark to 150 uA, and every case found its operating point: 700 oc_loop cases
+(phase margin 69.5 to 78.7 deg), 70 cases of each noise bench, and eye_2g5 at 1.08, 1.2 and 1.32 V
+at all fourteen corners (42 cases, no bit error, eyes of at least 297.7 mV and 0.846 UI).
 
 Blocks
 ------
@@ -191,8 +272,11 @@ Blocks
      - constant-gm core with an rppd resistor, a start-up branch, and four PMOS outputs of 50 uA
        at tt (30 uA at ss_cold, 51 uA at ss_hot)
 
-The stability of the LA's swing-replica loop is not shown by any bench yet; it was checked only
-in scratch runs while designing, and is an open item.
+The LA's swing-replica loop is broken for AC between its amplifier's output and the replica's gate
+(``la_loop``, the LA alone with its bias block and the sampler load). Its loop gain is 38 to 42 dB
+at DC and crosses unity at 15 to 39 MHz with 79.3 to 85.1 deg of phase margin over the four
+corners, with the stages balanced or held at their limit by 0.3 V at the input
+(``la_replica_stability``).
 
 The start-up of the bias settles within 0.3 us of the end of a 1 us supply ramp at every corner,
 and is settled before the end of a 1 ms ramp.

@@ -82,7 +82,8 @@ tia_core and ota_pair drawn and extracted (capacitance only) and the other block
      - risk to eye_2g5_width at ss_hot
      - The first CTLE stage is degenerated with rsil, so its zero follows the TIA pole. ff_cold is
        treated as a noise corner.
-     - rows ``eye_2g5_width`` at ss_hot, ``noise_2g5`` at ff_cold
+     - rows ``eye_2g5_width`` at ss_hot, ``noise_2g5`` at ff_cold; ``make crossed`` at ss_hot_bcs
+       and ff_cold_wcs, where the passives cross the devices
    * - 10
      - A TIA gain of 5 at ss_cold with RD alone needs a device 0.3 to 0.6 mm wide, whose Cgd puts a
        pole at 0.6 to 1.2 GHz.

@@ -56,7 +56,9 @@ LA swing 399 mVpp at ss_cold
 
 Swing replica loop with 23 to 52 deg of margin
    Its unity-gain frequency was 130 to 320 MHz, too close to the pole at the replica node. The
-   amplifier tail was cut to 10 uA and a 2 pF capacitor added.
+   amplifier tail was cut to 10 uA and a 2 pF capacitor added. These were scratch runs; the
+   ``la_loop`` bench now breaks the loop at the replica's gate and gives 79.3 to 85.1 deg at the
+   four corners.
 
 CTLE rate switches too resistive at ss_hot
    At 464 Ohm (NMOS, 4 um) and 360 Ohm (PMOS, 8 um) the switched capacitors' corners fell to 2.6
@@ -114,6 +116,26 @@ A loop of the wrong sign gave no margin at all
    With the OTA inputs swapped the operating point rails instead of balancing, so the returned
    loop gain is near zero and has no crossing. The loop measurement now reads such a loop as not
    regulating and prints -180 deg, which fails the row at every corner.
+
+Operating point lost at crossed corners
+   Runs at corners that cross the locked ones (``make crossed``) lost the closed loop's operating
+   point twice. At ss, 1.32 V, -40 C the oc_loop bench's own ``op`` converged, but the AC
+   analysis's op after it did not, at 150 uA in the 1.25 Gb/s setting. At ss, 1.08 V, -40 C with
+   bcs passives the eye_2g5 bench's only op failed; each of seven other starts reached the balanced
+   point (LA outputs at 0.960 and 0.961 V, vcan 0.509 V). The benches now start the LA outputs at
+   vdd - 0.12 V, their level at every corner, in place of a fixed 1 V, and oc_loop has no ``op`` of
+   its own. The first case is kept as the row ``oc_loop_stability_ss_cold_hv``, which the old
+   bench fails in the same way.
+
+   The op stayed fragile in the slow, cold corners. oc_loop run (``make op-grid``) over 14 corners (the locked and the
+   crossed ones), five supplies from 1.08 to 1.32 V, five photocurrents from dark to 150 uA and
+   both settings missed the op in 5 of 700 cases: ss at -40 C, mostly at 150 uA. Other starts
+   (the OTA's inner nodes, the bias, vcan as a function of the photocurrent), ``noopiter`` and
+   source stepping first each moved the misses without removing them. A 1e-10 S ``gshunt`` left
+   1 of 700, and spice's default ``reltol=1e-3`` none. The linear benches around the closed loop
+   (oc_loop, noise_2g5, noise_1g25 and the model's front-end run) now solve at ``reltol=1e-3``,
+   and the 700 oc_loop cases and 70 cases of each noise bench (14 corners, five supplies) all
+   converge. The transient benches keep 1e-4, which the kit's MOS models need.
 
 3.2 Gb/s record judged too short
    The eye measurement asked the record to reach the end of the stimulus, which the rounded stop

@@ -8,7 +8,7 @@ from pathlib import Path
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 SOURCES = {"sensitivity": "model, extracted core", "model_check": "model and extracted core",
-           "bias_startup": "schematic, bias alone"}
+           "bias_startup": "schematic, bias alone", "la_loop": "schematic, la and bias alone"}
 
 
 def specs(config):

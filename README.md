@@ -59,12 +59,16 @@ that its own benches make at each corner on the same netlists.
 | eye_3g2_width (stretch) | at least 0.6 UI | 0.768 UI | ss_hot | extracted core |
 | sensitivity_2g5_stretch | at most 50 uApp | 17.11 uApp | ff_cold | model, extracted core |
 
-The model's sensitivity at 1.25 Gb/s is 7.60 to 8.12 uApp over the corners. The project holds the
-model's 2.5 Gb/s sensitivity to its own design target at every corner, in `signoff/viello.toml`:
+The model's sensitivity at 1.25 Gb/s is 7.60 to 8.12 uApp over the corners. The project's own rows
+in `signoff/viello.toml` hold the model's 2.5 Gb/s sensitivity to its design target, the LA's
+swing-replica loop to the phase margin that the specification sets for the offset loop, and the
+offset loop at one crossed corner:
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | sensitivity_target | at most 19.5 uApp | 17.11 uApp | ff_cold | model, extracted core |
+| la_replica_stability, LA swing-replica loop's phase margin | at least 60 deg | 79.26 deg | ff_cold, balanced input | schematic (LA and bias alone) |
+| oc_loop_stability_ss_cold_hv, offset loop at ss_cold raised to 1.32 V | at least 60 deg | 71.14 deg | dark, 2.5 Gb/s | extracted core |
 
 The drawn cells have one row of the project's own each, made by `signoff run` on their
 configurations at every corner:
@@ -74,9 +78,16 @@ configurations at every corner:
 | signoff/tia_core.toml | tia_bandwidth, main TIA with the photodiode and the CTLE load, 2.5 Gb/s | at least 1.1 GHz | 1.116 GHz | ss_hot | tia_core extracted, tia and CTLE schematic |
 | signoff/ota_pair.toml | pair_offset, 30 mismatch samples, 3 sigma | within 3 mV | -2.07 mV | ss_cold | ota_pair extracted, mismatch |
 
-One part of the specification is not built: no bench shows the phase margin of the LA's
-swing-replica loop at the corners (it was checked only in scratch runs while designing), and it
-stands in `signoff/pending`.
+Nothing stands in `signoff/pending`. Outside CI, `make crossed` runs each block's shortest bench
+and the chain's eyes and noise at ten corners that cross the locked ones (`crossed/corners.toml`),
+and `make op-grid` solves the closed loop over every corner, five supplies and five photocurrents;
+their results are in the datasheet's section on crossed corners.
+
+The faults check of each configuration applies the planted slips in `tests/faults/` to a copy of the
+project and expects a named row to fail: the offset loop's OTA inputs swapped
+(oc_loop_stability), the first CTLE stage's degeneration capacitor tied to ground
+(sensitivity_target), the LA replica amplifier's pole capacitor drawn a tenth of its size
+(la_replica_stability), and the TIA core's input strap drawn beside its output (tia_bandwidth).
 
 The datasheet is `doc/datasheet.rst`. The design review of the plan is `doc/design_review.rst`,
 and the failures met while designing are in `doc/failures.rst`.
@@ -98,6 +109,8 @@ make test    # tests of the stimulus, measurement and model code, and of the pho
 make eye     # the 2.5 Gb/s eye at tt
 make plots   # the datasheet's curves, from their runs at the four corners
 make table   # the datasheet's table of every row, from the last signoff run of signoff/viello.toml
+make crossed # each block's shortest bench at the crossed corners, outside CI
+make op-grid # the closed loop's operating point over corners, supplies and photocurrents, outside CI
 ```
 
 `make signoff` runs the whole sign-off, every configuration in `signoff/`, and `.ci/run` does
@@ -114,5 +127,6 @@ everything that CI does. One bench at one corner runs with
 | model | the noise and ISI model and its two command benches, sensitivity and model_check |
 | layout | one klayout.db script for each drawn cell (tia_core, ota_pair) |
 | signoff | the sign-off configuration, the specification's limits and the open items |
+| crossed | the crossed corners and the configurations that add them, run only by make |
 | tests | tests of the measurement and model code, their cases and the planted faults |
 | doc | datasheet, model, design review, failure log, and the scripts that draw their plots and table |
