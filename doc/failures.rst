@@ -127,15 +127,19 @@ Operating point lost at crossed corners
    its own. The first case is kept as the row ``oc_loop_stability_ss_cold_hv``, which the old
    bench fails in the same way.
 
-   The op stayed fragile in the slow, cold corners. oc_loop run (``make op-grid``) over 14 corners (the locked and the
-   crossed ones), five supplies from 1.08 to 1.32 V, five photocurrents from dark to 150 uA and
-   both settings missed the op in 5 of 700 cases: ss at -40 C, mostly at 150 uA. Other starts
-   (the OTA's inner nodes, the bias, vcan as a function of the photocurrent), ``noopiter`` and
-   source stepping first each moved the misses without removing them. A 1e-10 S ``gshunt`` left
-   1 of 700, and spice's default ``reltol=1e-3`` none. The linear benches around the closed loop
-   (oc_loop, noise_2g5, noise_1g25 and the model's front-end run) now solve at ``reltol=1e-3``,
-   and the 700 oc_loop cases and 70 cases of each noise bench (14 corners, five supplies) all
-   converge. The transient benches keep 1e-4, which the kit's MOS models need.
+   The op stayed fragile in the slow, cold corners. The grid that ``make op-grid`` now runs, oc_loop
+   over 14 corners (the locked and the crossed ones), five supplies from 1.08 to 1.32 V, five
+   photocurrents from dark to 150 uA and both settings, missed the op in 5 of 700 cases at
+   ``reltol=1e-4``, all at ss, -40 C and 150 uA. On the 125 cases of the five cold
+   slow or skewed corners in the 1.25 Gb/s setting, other starts (the OTA's inner nodes, the bias,
+   vcan as a function of the photocurrent, none for vcan), ``noopiter`` and source stepping first
+   each left 5 to 74 misses. Over the 700 cases a 1e-10 S ``gshunt`` left 1 miss, and spice's
+   default ``reltol=1e-3`` none. These were runs of ``signoff sim`` in a scratch copy of the
+   project with the option set for every bench. The linear benches around the closed loop
+   (oc_loop, noise_2g5, noise_1g25 and the model's front-end run) now set ``reltol=1e-3``
+   themselves, and ``make op-grid`` finds every op: the 700 oc_loop cases, 70 cases of each
+   noise bench and 42 of eye_2g5 (14 corners at three supplies). The transient benches keep
+   1e-4, which the kit's MOS models need.
 
 3.2 Gb/s record judged too short
    The eye measurement asked the record to reach the end of the stimulus, which the rounded stop
