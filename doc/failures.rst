@@ -122,7 +122,8 @@ Operating point lost at crossed corners
    point twice. At ss, 1.32 V, -40 C the oc_loop bench's own ``op`` converged, but the AC
    analysis's op after it did not, at 150 uA in the 1.25 Gb/s setting. At ss, 1.08 V, -40 C with
    bcs passives the eye_2g5 bench's only op failed; each of seven other starts reached the balanced
-   point (LA outputs at 0.960 and 0.961 V, vcan 0.509 V). The benches now start the LA outputs at
+   point (LA outputs at 0.960 and 0.961 V, vcan 0.509 V), so the cause was the solver's start and
+   not the circuit. The benches now start the LA outputs at
    vdd - 0.12 V, their level at every corner, in place of a fixed 1 V, and oc_loop has no ``op`` of
    its own. The first case is kept as the row ``oc_loop_stability_ss_cold_hv``, which the old
    bench fails in the same way.

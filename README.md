@@ -62,7 +62,7 @@ that its own benches make at each corner on the same netlists.
 The model's sensitivity at 1.25 Gb/s is 7.60 to 8.12 uApp over the corners. The project's own rows
 in `signoff/viello.toml` hold the model's 2.5 Gb/s sensitivity to its design target, the LA's
 swing-replica loop to the phase margin that the specification sets for the offset loop, and the
-offset loop at one crossed corner:
+offset loop at one crossed corner; their figures come from the same run:
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
