@@ -19,13 +19,13 @@ xdut vdd 0 vpd pd rate outp outn viello
 xload vdds 0 outp outn sampler_load
 
 * a start for the operating point near the balanced loop, which the solver misses at some corners
-.nodeset v(outp)={vdd-0.12} v(outn)={vdd-0.12} v(xdut.vcan)=0.6 v(xdut.xchain.tia_out)=0.73 v(xdut.xchain.tia_ref)=0.73
+.nodeset v(outp)={vdd-0.12} v(outn)={vdd-0.12} v(xdut.vcan)=0.6 v(xdut.xchain.xpath.tia_out)=0.73 v(xdut.xchain.xpath.tia_ref)=0.73
 
 .control
 set num_threads=1
-save v(xdut.xchain.ctle_outp) v(xdut.xchain.ctle_outn)
+save v(xdut.xchain.xpath.ctle_outp) v(xdut.xchain.xpath.ctle_outn)
 tran 1p $&prbs7_2g5_stop 0 5p
-let vdiff = v(xdut.xchain.ctle_outp) - v(xdut.xchain.ctle_outn)
+let vdiff = v(xdut.xchain.xpath.ctle_outp) - v(xdut.xchain.xpath.ctle_outn)
 set wr_singlescale
 set wr_vecnames
 wrdata ctle_eye.txt vdiff

@@ -1,27 +1,16 @@
-eye_1g25: receiver at 1.25 gb/s, 40 uapp prbs7 light, sampler load
-.include design/tia.spice
-.include design/offset_loop.spice
-.include design/viello.spice
-.include bench/photodiode.spice
-.include bench/sampler_load.spice
+eye_1g25: receiver at 1.25 Gb/s, 40 uApp PRBS7 light, sampler load
+.include bench/chain.spice
 .include build/stim/prbs7_1g25.spice
+.param rate = 0
 
 vdd vdd 0 {vdd}
 .csparam supply_v = {vdd}
 vpd vpd 0 {vdd}
-vsampler vdds 0 {vdd}
-vrate rate_drive 0 0
-rrate rate_drive rate 1k
-
 xlight light prbs7_1g25
-xpd light pd vpd photodiode
-xdut vdd 0 vpd pd rate outp outn viello
-
-* a start for the operating point near the balanced loop, which the solver misses at some corners
-.nodeset v(outp)={vdd-0.12} v(outn)={vdd-0.12} v(xdut.vcan)=0.6 v(xdut.xchain.tia_out)=0.73 v(xdut.xchain.tia_ref)=0.73
-xload vdds 0 outp outn sampler_load
+xdut vdd 0 vpd pd rate outp outn vcan vcan viello_chain
 
 .control
+set num_threads=1
 save v(outp) v(outn) i(vdd)
 tran 1p $&prbs7_1g25_stop 0 5p
 let vdiff = v(outp) - v(outn)

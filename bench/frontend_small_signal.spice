@@ -20,7 +20,7 @@ xdut vdd 0 vpd pd rate outp outn viello
 xload vdds 0 outp outn sampler_load
 
 * a start for the operating point near the balanced loop, which the solver misses at some corners
-.nodeset v(outp)={vdd-0.12} v(outn)={vdd-0.12} v(xdut.vcan)=0.6 v(xdut.xchain.tia_out)=0.73 v(xdut.xchain.tia_ref)=0.73
+.nodeset v(outp)={vdd-0.12} v(outn)={vdd-0.12} v(xdut.vcan)=0.6 v(xdut.xchain.xpath.tia_out)=0.73 v(xdut.xchain.xpath.tia_ref)=0.73
 
 .control
 set num_threads=1
@@ -29,7 +29,7 @@ option reltol=1e-3
 set wr_singlescale
 set wr_vecnames
 op
-let ctle_cm = (v(xdut.xchain.ctle_outp) + v(xdut.xchain.ctle_outn)) / 2
+let ctle_cm = (v(xdut.xchain.xpath.ctle_outp) + v(xdut.xchain.xpath.ctle_outn)) / 2
 echo "ctle_cm = $&ctle_cm"
 
 * each block's response in its place in the chain, per volt of light:
@@ -37,24 +37,24 @@ echo "ctle_cm = $&ctle_cm"
 ac lin $&lines $&f1 $&fstop
 let ipd_re = real(i(v.xpd.vsense))
 let ipd_im = imag(i(v.xpd.vsense))
-let tia_re = real(v(xdut.xchain.tia_ref) - v(xdut.xchain.tia_out))
-let tia_im = imag(v(xdut.xchain.tia_ref) - v(xdut.xchain.tia_out))
-let ctle_re = real(v(xdut.xchain.ctle_outp) - v(xdut.xchain.ctle_outn))
-let ctle_im = imag(v(xdut.xchain.ctle_outp) - v(xdut.xchain.ctle_outn))
+let tia_re = real(v(xdut.xchain.xpath.tia_ref) - v(xdut.xchain.xpath.tia_out))
+let tia_im = imag(v(xdut.xchain.xpath.tia_ref) - v(xdut.xchain.xpath.tia_out))
+let ctle_re = real(v(xdut.xchain.xpath.ctle_outp) - v(xdut.xchain.xpath.ctle_outn))
+let ctle_im = imag(v(xdut.xchain.xpath.ctle_outp) - v(xdut.xchain.xpath.ctle_outn))
 wrdata response_lines.txt ipd_re ipd_im tia_re tia_im ctle_re ctle_im
 
 * the same on a logarithmic sweep, for the datasheet's response curve
 ac dec 40 1e6 20e9
 let ipd_re = real(i(v.xpd.vsense))
 let ipd_im = imag(i(v.xpd.vsense))
-let tia_re = real(v(xdut.xchain.tia_ref) - v(xdut.xchain.tia_out))
-let tia_im = imag(v(xdut.xchain.tia_ref) - v(xdut.xchain.tia_out))
-let ctle_re = real(v(xdut.xchain.ctle_outp) - v(xdut.xchain.ctle_outn))
-let ctle_im = imag(v(xdut.xchain.ctle_outp) - v(xdut.xchain.ctle_outn))
+let tia_re = real(v(xdut.xchain.xpath.tia_ref) - v(xdut.xchain.xpath.tia_out))
+let tia_im = imag(v(xdut.xchain.xpath.tia_ref) - v(xdut.xchain.xpath.tia_out))
+let ctle_re = real(v(xdut.xchain.xpath.ctle_outp) - v(xdut.xchain.xpath.ctle_outn))
+let ctle_im = imag(v(xdut.xchain.xpath.ctle_outp) - v(xdut.xchain.xpath.ctle_outn))
 wrdata response_sweep.txt ipd_re ipd_im tia_re tia_im ctle_re ctle_im
 
 * output noise density at the last ctle stage over the band, 10 mhz to the bit rate, which the model integrates
-noise v(xdut.xchain.ctle_outp, xdut.xchain.ctle_outn) vlight lin 1000 10e6 $&fband
+noise v(xdut.xchain.xpath.ctle_outp, xdut.xchain.xpath.ctle_outn) vlight lin 1000 10e6 $&fband
 setplot previous
 wrdata noise_density.txt onoise_spectrum
 .endc

@@ -1,41 +1,28 @@
 tia_step: main and replica step response through the photodiode junction and the dummy
-
-.include design/tia.spice
-.include design/offset_loop.spice
-.include design/viello.spice
-.include bench/photodiode.spice
-.include bench/sampler_load.spice
+.include bench/chain.spice
 
 vdd vdd 0 {vdd}
-vsampler vdds 0 {vdd}
-vrate rate_drive 0 {rate*vdd}
-rrate rate_drive rate 1k
 
 * vpd ramp: 2 uA through 480 fF from 3 ns to 13 ns
 vpd vpd 0 pwl(0 {vdd} 3n {vdd} 13n {vdd+2u/480f*10n})
 
 * the receiver, dark, its tia loaded by the ctle
 vlight light 0 0
-xpd light pd vpd photodiode
-xdut vdd 0 vpd pd rate outp outn viello
-
-* a start for the operating point near the balanced loop, which the solver misses at some corners
-.nodeset v(outp)={vdd-0.12} v(outn)={vdd-0.12} v(xdut.vcan)=0.6 v(xdut.xchain.tia_out)=0.73 v(xdut.xchain.tia_ref)=0.73
-xload vdds 0 outp outn sampler_load
+xdut vdd 0 vpd pd rate outp outn vcan vcan viello_chain
 
 .control
 set num_threads=1
-save v(xdut.xchain.tia_out) v(xdut.xchain.xtia.rout)
+save v(xdut.xpath.tia_out) v(xdut.xpath.xtia.rout)
 tran 2p 16n
 let mb = (time ge 1n) and (time le 3n)
 let mr = (time ge 3n) and (time le 13n)
 let mf = (time ge 12.5n) and (time le 13n)
-let v0 = mean(v(xdut.xchain.tia_out)*mb)/mean(mb)
-let vf = mean(v(xdut.xchain.tia_out)*mf)/mean(mf)
-let vpk = vecmin(v(xdut.xchain.tia_out) + (1-mr)*2)
-let r0 = mean(v(xdut.xchain.xtia.rout)*mb)/mean(mb)
-let rf = mean(v(xdut.xchain.xtia.rout)*mf)/mean(mf)
-let rpk = vecmin(v(xdut.xchain.xtia.rout) + (1-mr)*2)
+let v0 = mean(v(xdut.xpath.tia_out)*mb)/mean(mb)
+let vf = mean(v(xdut.xpath.tia_out)*mf)/mean(mf)
+let vpk = vecmin(v(xdut.xpath.tia_out) + (1-mr)*2)
+let r0 = mean(v(xdut.xpath.xtia.rout)*mb)/mean(mb)
+let rf = mean(v(xdut.xpath.xtia.rout)*mf)/mean(mf)
+let rpk = vecmin(v(xdut.xpath.xtia.rout) + (1-mr)*2)
 let ov = ((v0 - vpk) - (v0 - vf)) / (v0 - vf) * 100
 let rov = ((r0 - rpk) - (r0 - rf)) / (r0 - rf) * 100
 if ov < 0
@@ -47,5 +34,4 @@ end
 echo "overshoot_pct = $&ov"
 echo "ref_overshoot_pct = $&rov"
 .endc
-
 .end

@@ -39,14 +39,7 @@ xm4d s4c d2 vdd vdd sg13_lv_pmos w=2.5u l=10u $ stack
 xcd2 d2 vdd cap_cmim w=68u l=68u $ 6.9 pF, mirror doublet near 1 kHz, below every ugf
 
 * bias from iref
-xmr iref iref vss vss sg13_lv_nmos w=50u l=2u ng=50 $ 50 units of 1 uA
-xmb pb iref vss vss sg13_lv_nmos w=1u l=2u ng=1 $ one unit, 1 uA
-xmpd pb pb vdd vdd sg13_lv_pmos w=50u l=4u ng=50 $ 50 units of 20 nA
-xmpc nb pb vdd vdd sg13_lv_pmos w=1u l=4u ng=1 $ one unit, 20 nA
-xmnd nb nb vss vss sg13_lv_nmos w=3u l=10u ng=3 $ 3 units
-xmt tail nb vss vss sg13_lv_nmos w=5u l=10u ng=5 $ five units, tail 35 to 50 nA
-xrb iref vbf vss rppd w=0.5u l=100u $ 52 kohm, filters the sink gate
-xcb vbf vss cap_cmim w=52u l=52u $ 4 pF, 760 kHz
+xbias vdd vss iref vbf tail ota_bias
 
 * second stage and miller capacitor
 xm6 o d1 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=20 $ 50 uA, gm 1.2 mS for noise
@@ -69,8 +62,21 @@ cw_inn inn vss 5f $ 50 um
 cw_d1 d1 vss 8f $ 80 um
 cw_d2 d2 vss 8f $ 80 um
 cw_tail tail vss 3f $ 30 um
-cw_pb pb vss 2f $ 20 um
-cw_nb nb vss 2f $ 20 um
 cw_vbf vbf vss 5f $ 50 um
 cw_o o vss 10f $ 100 um
+.ends
+
+* the first stage's tail and the second stage's gate, from iref; a subcircuit of its own, so that the input
+* pair's bench can run on them
+.subckt ota_bias vdd vss iref vbf tail
+xmr iref iref vss vss sg13_lv_nmos w=50u l=2u ng=50 $ 50 units of 1 uA
+xmb pb iref vss vss sg13_lv_nmos w=1u l=2u ng=1 $ one unit, 1 uA
+xmpd pb pb vdd vdd sg13_lv_pmos w=50u l=4u ng=50 $ 50 units of 20 nA
+xmpc nb pb vdd vdd sg13_lv_pmos w=1u l=4u ng=1 $ one unit, 20 nA
+xmnd nb nb vss vss sg13_lv_nmos w=3u l=10u ng=3 $ 3 units
+xmt tail nb vss vss sg13_lv_nmos w=5u l=10u ng=5 $ five units, tail 35 to 50 nA
+xrb iref vbf vss rppd w=0.5u l=100u $ 52 kohm, filters the sink gate
+xcb vbf vss cap_cmim w=52u l=52u $ 4 pF, 760 kHz
+cw_pb pb vss 2f $ 20 um
+cw_nb nb vss 2f $ 20 um
 .ends

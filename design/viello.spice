@@ -4,13 +4,19 @@
 xchain vdd vss vpd pd rate outp outn vcan vcan viello_chain
 .ends
 
-* the chain with the cancellation node in two parts, ota side and sink side, so that a testbench can break the loop
+* the cancellation node in two parts, ota side and sink side, so that a testbench can break the loop
 .subckt viello_chain vdd vss vpd pd rate outp outn vcan_ota vcan
-
 xbias vdd vss iref_tia iref_ctle iref_ota iref_la bias
+xpath vdd vss vpd pd rate outp outn vcan_ota vcan la_vg3 la_vg3 iref_tia iref_ctle iref_ota iref_la viello_path
+.ends
+
+* every block but the bias, with both loops in two parts, so that a testbench can load the bias with the blocks
+* that it feeds and break either loop
+.subckt viello_path vdd vss vpd pd rate outp outn vcan_ota vcan la_vg3 la_vgr iref_tia iref_ctle iref_ota iref_la
+
 xtia vdd vss vpd rate pd tia_out tia_ref vcan iref_tia tia
 xctle vdd vss rate tia_ref tia_out ctle_outp ctle_outn iref_ctle ctle
-xla vdd vss ctle_outp ctle_outn outp outn iref_la la_vg3 la_vg3 la
+xla vdd vss ctle_outp ctle_outn outp outn iref_la la_vg3 la_vgr la
 xloop vdd vss outp outn vcan_ota iref_ota offset_loop
 
 cw_pd pd vss 3f $ 30 um from the photodiode
