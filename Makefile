@@ -9,7 +9,8 @@ export PATH := $(VENV)/bin:$(PATH)
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-stimuli := $(STIM)/prbs7_2g5.spice $(STIM)/prbs7_1g25.spice $(STIM)/prbs7_3g2.spice
+stimuli := $(STIM)/prbs7_2g5.spice $(STIM)/prbs7_1g25.spice $(STIM)/prbs7_3g2.spice \
+	$(STIM)/prbs7_2g5_overload.spice $(STIM)/prbs7_1g25_overload.spice
 layouts := $(GDS)/tia_core.gds $(GDS)/ota_pair.gds
 
 .PHONY: all venv test eye layout layout-plots model-runs eye-runs model-plots eye-plots plots table crossed op-grid signoff clean
@@ -31,6 +32,13 @@ $(STIM)/prbs7_1g25.spice: measure/prbs.py $(VENV)/.installed
 
 $(STIM)/prbs7_3g2.spice: measure/prbs.py $(VENV)/.installed
 	$(PYTHON) -m measure.prbs --name prbs7_3g2 --rate 3.2e9 --ipp 80e-6 --out $(STIM)
+
+# the overload that the cancellation sink is sized for, 250 uApp with a mean of 153 uA
+$(STIM)/prbs7_2g5_overload.spice: measure/prbs.py $(VENV)/.installed
+	$(PYTHON) -m measure.prbs --name prbs7_2g5_overload --rate 2.5e9 --ipp 250e-6 --out $(STIM)
+
+$(STIM)/prbs7_1g25_overload.spice: measure/prbs.py $(VENV)/.installed
+	$(PYTHON) -m measure.prbs --name prbs7_1g25_overload --rate 1.25e9 --ipp 250e-6 --out $(STIM)
 
 layout: $(layouts)
 

@@ -74,7 +74,7 @@ xmb pb iref vss vss sg13_lv_nmos w=1u l=2u ng=1 $ one unit, 1 uA
 xmpd pb pb vdd vdd sg13_lv_pmos w=50u l=4u ng=50 $ 50 units of 20 nA
 xmpc nb pb vdd vdd sg13_lv_pmos w=1u l=4u ng=1 $ one unit, 20 nA
 xmnd nb nb vss vss sg13_lv_nmos w=3u l=10u ng=3 $ 3 units
-xmt tail nb vss vss sg13_lv_nmos w=5u l=10u ng=5 $ five units, tail 35 to 50 nA
+xmt tail nb vss vss sg13_lv_nmos w=10u l=10u ng=10 $ ten units
 xrb iref vbf vss rppd w=0.5u l=100u $ 52 kohm, filters the sink gate
 xcb vbf vss cap_cmim w=52u l=52u $ 4 pF, 760 kHz
 cw_pb pb vss 2f $ 20 um

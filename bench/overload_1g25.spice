@@ -1,0 +1,20 @@
+overload_1g25: receiver at 1.25 Gb/s, 250 uApp PRBS7 light with a mean of 153 uA, sampler load
+.include bench/chain.spice
+.include build/stim/prbs7_1g25_overload.spice
+.param rate = 0
+
+vdd vdd 0 {vdd}
+vpd vpd 0 {vdd}
+xlight light prbs7_1g25_overload
+xdut vdd 0 vpd pd rate outp outn vcan vcan viello_chain
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+tran 1p $&prbs7_1g25_overload_stop 0 5p
+let vdiff = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata eye.txt vdiff
+.endc
+.end
