@@ -2,19 +2,22 @@ import klayout.db as db
 
 PATTERN = "D A B B A D"
 
-# gate, left strip and right strip of each letter
+# gate, left strip and right strip of each letter; the right half of the row is the left half mirrored
 NETS = {
     "A": ("inp", "tail", "d1"),
-    "B": ("inn", "tail", "d2"),
+    "B": ("inn", "d2", "tail"),
     "D": ("vss", "vss", "vss"),
 }
-ABOVE = ("inp", "inn")
-BELOW = ("tail", "d1", "d2")
+# gate straps above the row, nearest first; strip straps over the row, top to bottom, d1 and d2 either side of
+# the tail and shielded alike
+ABOVE = "inp inn"
+OVER = "vss d1 tail d2 vss"
 
 FINGER = {"model": "sg13_lv_nmos", "w": "4u", "l": "10u", "ng": "1"}
 GAP = 0.6
 TRACK = 0.3
 PITCH = 0.7
+SPREAD = 0.8
 STUB = 0.3
 CLEARANCE = 0.6
 RING = 0.8
@@ -58,57 +61,73 @@ def stub(x, start, end, width):
     draw(METAL1, db.DBox(x - width / 2, min(start, end), x + width / 2, max(start, end)))
 
 
+def via(x, y):
+    put(pcell("via_stack", b_layer="Metal1", t_layer="Metal2", vn_columns=1, vn_rows=1), x, y)
+
+
 # place
 def place():
     finger = pcell("nmos", **FINGER)
     pitch = finger.dbbox_per_layer(layout.layer(*ACTIVE)).width() + GAP
+    letters = PATTERN.split()
     row = []
-    for index, letter in enumerate(PATTERN.split()):
+    for index, letter in enumerate(letters):
         device = put(finger, index * pitch, 0)
-        left, right = shapes(device, METAL1_PIN)
-        row.append((letter, shapes(device, POLY_PIN)[0], left, right))
+        gate, left, right = NETS[letter]
+        if 2 * index >= len(letters):
+            left, right = right, left
+        strips = shapes(device, METAL1_PIN)
+        row.append((gate, shapes(device, POLY_PIN)[0], list(zip((left, right), strips))))
     return row
 
 
 # join gates
 def join_gates(row):
     drops = []
-    for letter, gate, left, right in row:
+    for net, gate, strips in row:
         contact = pcell("via_stack", b_layer="GatPoly", t_layer="Metal1", vn_columns=8, vn_rows=1)
         poly = contact.dbbox_per_layer(layout.layer(*POLY))
         # one head height past the gate end keeps the contacts clear of the active
         head = put(contact, gate.center().x, gate.top + poly.height() - poly.bottom)
         draw(POLY, db.DBox(gate.left, gate.top, gate.right, shapes(head, POLY)[0].top))
-        drops.append((NETS[letter][0], gate.center().x, shapes(head, METAL1)[0].center().y, STUB))
+        drops.append((net, gate.center().x, shapes(head, METAL1)[0].center().y))
     return drops
 
 
-# join sources and drains
-def join_strips(row):
-    drops = []
-    for letter, gate, left, right in row:
-        for net, strip in zip(NETS[letter][1:], (left, right)):
-            drops.append((net, strip.center().x, strip.bottom, strip.width()))
-    return drops
+# straps: each runs the whole row
+def strap(net, level, span):
+    return net, db.DBox(span.left, level - TRACK / 2, span.right, level + TRACK / 2)
 
 
-# straps
-def straps(drops, nets, edge, step):
-    tracks = {}
-    for net, x, start, width in drops:
-        if net not in nets:
-            continue
-        level = edge + step * (1 + nets.index(net))
-        stub(x, start, level, width)
-        pad = shapes(put(pcell("via_stack", b_layer="Metal1", t_layer="Metal2", vn_columns=1, vn_rows=1), x, level), METAL2)[0]
-        tracks[net] = tracks.get(net, db.DBox()) + db.DBox(pad.left, level - TRACK / 2, pad.right, level + TRACK / 2)
-    for box in tracks.values():
-        draw(METAL2, box)
+def gate_straps(drops, span):
+    edge = top.dbbox().top
+    tracks = []
+    for index, net in enumerate(ABOVE.split()):
+        level = edge + PITCH * (1 + index)
+        for gate_net, x, start in drops:
+            if gate_net == net:
+                stub(x, start, level, STUB)
+                via(x, level)
+        tracks.append(strap(net, level, span))
+    return tracks
+
+
+def strip_straps(row, span):
+    strips = [pair for net, gate, pairs in row for pair in pairs]
+    middle = strips[0][1].center().y
+    nets = OVER.split()
+    tracks = []
+    for index, net in enumerate(nets):
+        level = middle + SPREAD * ((len(nets) - 1) / 2 - index)
+        for strip_net, strip in strips:
+            if strip_net == net:
+                via(strip.center().x, level)
+        tracks.append(strap(net, level, span))
     return tracks
 
 
 # guard ring
-def guard_ring(gates, strips):
+def guard_ring(drops, row):
     inner = top.dbbox().enlarged(CLEARANCE, CLEARANCE)
     outer = inner.enlarged(RING, RING)
     # side bars stop short of the top and bottom bars, and metal closes the corners
@@ -126,12 +145,13 @@ def guard_ring(gates, strips):
     frame -= db.Region(db.DBox(left.right, bottom.top, right.left, upper.bottom).to_itype(layout.dbu))
     top.shapes(layout.layer(*METAL1)).insert(frame)
 
-    for net, x, start, width in gates:
+    for net, x, start in drops:
         if net == "vss":
-            stub(x, start, upper.bottom, width)
-    for net, x, start, width in strips:
-        if net == "vss":
-            stub(x, start, bottom.top, width)
+            stub(x, start, upper.bottom, STUB)
+    for net, gate, strips in row:
+        for strip_net, strip in strips:
+            if strip_net == "vss":
+                stub(strip.center().x, strip.bottom, bottom.top, strip.width())
     return bottom
 
 
@@ -142,15 +162,18 @@ def label(pin, text, net, box):
 
 
 row = place()
-gates = join_gates(row)
-strips = join_strips(row)
-active = top.dbbox_per_layer(layout.layer(*ACTIVE))
-tracks = straps(gates, ABOVE, top.dbbox().top, PITCH)
-tracks.update(straps(strips, BELOW, active.bottom, -PITCH))
-ground = guard_ring(gates, strips)
+span = top.dbbox_per_layer(layout.layer(*ACTIVE))
+drops = join_gates(row)
+tracks = gate_straps(drops, span) + strip_straps(row, span)
+for net, box in tracks:
+    draw(METAL2, box)
+ground = guard_ring(drops, row)
 
-for net, box in tracks.items():
-    label(METAL2_PIN, METAL2_TEXT, net, box)
+for net, box in tracks:
+    if net != "vss":
+        label(METAL2_PIN, METAL2_TEXT, net, box)
 label(METAL1_PIN, METAL1_TEXT, "vss", ground)
 
-layout.write(out)
+options = db.SaveLayoutOptions()
+options.gds2_write_timestamps = False
+layout.write(out, options)
