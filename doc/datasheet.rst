@@ -308,15 +308,28 @@ capacitance extraction and one row on the cell alone at every corner.
        2.5 Gb/s, at least 1.1 GHz
      - 1.486 GHz (tt), 1.383 GHz (ss_cold), 1.116 GHz (ss_hot), 2.007 GHz (ff_cold)
    * - ota_pair
-     - 69.9 x 11.4 um
-     - ``D A B B A D`` of 4/10 um one-finger devices, substrate ring
-     - pair_offset: input offset, 3 sigma of 30 mismatch samples, within 3 mV
-     - -2.07 mV at every corner
+     - 69.9 x 9.4 um
+     - ``D A B B A D`` of 4/10 um one-finger devices, the right half mirrored, so that each drain
+       strip faces the other side's; Metal2 straps over the whole row, ``vss d1 tail d2 vss``
+       over the channels and ``inp inn`` above the gates; substrate ring
+     - pair_offset: input offset on the OTA's own tail and mirror diode, 3 sigma of 30 mismatch
+       samples, within 3 mV
+     - 2.18 mV (tt, ss_cold, ss_hot, ff_cold)
 
 The figures come from ``signoff run signoff/tia_core.toml`` and ``signoff run
 signoff/ota_pair.toml``. The extracted wiring adds 5.6 fF to the TIA input and 55 fF to its output,
 most of the latter from the bleeds' drain strips. The input node carries the photodiode's 480 fF,
 so it is kept to one short bar across the main gates.
+
+In ota_pair the drains carry 14.30 fF (d1) and 14.31 fF (d2) of extracted wiring: 6.69 and 6.72 fF
+to vss, 6.01 fF each to the tail, 0.73 fF each to their own side's gate and 0.40 fF each to the
+other side's, and 0.46 fF between them. The straps of the first layout spanned only their own
+fingers and gave 6.69 fF on d1 against 3.29 fF on d2. The bench feeds the pair's tail from the
+bias block through ``ota_bias`` and holds both drains on a copy of the first stage's mirror diode,
+which sits 0.411 V (tt), 0.456 V (ss_cold), 0.425 V (ss_hot) and 0.389 V (ff_cold) under vdd, as
+the mirror does in the closed loop. The tail carries 46.9 nA (tt), 24.4 nA (ss_cold), 45.7 nA
+(ss_hot) and 47.2 nA (ff_cold), the mean of the 30 samples; the offset's 3 sigma hardly moves with
+it, since the pair runs in weak inversion.
 
 Extraction is capacitance only. One exploratory run of ``tia_bw`` with resistance extracted as
 well (``parasitics = "rc"``) gave 1.07 GHz at ss_hot, under the 1.1 GHz of the row. Its resistor
@@ -327,3 +340,8 @@ examined further, so that figure is neither signed off nor used.
 
    tia_core (``make layout-plots``): rsil array above, input array with the sinks and rate
    switches in the middle, bleed rows below.
+
+.. figure:: ota_pair_layout.png
+
+   ota_pair (``make layout-plots``): the gate straps above the row, the drain and tail straps
+   over the channels, substrate ring.

@@ -158,6 +158,37 @@ OTA pair offset at the edge of its budget
    offset at ss_cold. The pair runs in weak inversion at kHz, so the extra gate area costs
    nothing.
 
+OTA pair's drains loaded unequally
+   Each strap of the first ota_pair spanned only its own fingers below the row, the tail's
+   nearest, d1's next and d2's outermost, so d1's strap ran three device pitches between the
+   tail's and d2's and d2's one pitch at the outside; d1's strips also faced a tail and a vss
+   strip, d2's two tail strips. The extraction gave 6.69 fF on d1 against 3.29 fF on d2, and
+   2.88 fF from the tail to d1 against 0.49 fF to d2. Every strap now runs the whole row, the
+   drain and tail straps over the channels with d1 and d2 either side of the tail, and the right
+   half of the row is mirrored, so that the drain strips face each other.
+
+OTA pair's outer drain straps beside different nets
+   With d1, tail and d2 alone over the channels, d1's strap lay nearest the inp gate strap and
+   d2's nearest the substrate ring: 2.42 fF from d1 to inp against 0.89 fF from d2 to inn, and
+   1.29 against 2.92 fF to vss. A vss strap above d1 and one below d2, tied to the dummies'
+   strips, give both the same neighbours: 14.30 against 14.31 fF in all, 0.73 fF each to their
+   own gate and 6.69 against 6.72 fF to vss.
+
+Layout build not reproducible
+   ``layout.write`` stamped the GDS with the time of the build, so two builds of the same script
+   differed in 16 bytes. ota_pair's GDS is now written with
+   ``SaveLayoutOptions.gds2_write_timestamps`` off, and two builds compare equal.
+
+Input pair's offset bench on an ideal bias
+   The bench fed an ideal 46 nA tail and held both drains at vdd - 0.41 V, while the offset loop's
+   tail carries 24.5 nA at ss_cold and the chain's mirror diode sits 0.389 V (ff_cold) to 0.456 V
+   (ss_cold) under vdd (``signoff sim signoff/viello.toml offset --samples 0 --at rate=1`` in a
+   scratch copy that printed the loop's drains). The bench now takes the tail from the bias block
+   through ``ota_bias`` and holds both drains on a copy of the mirror diode, which gives the
+   chain's level at every corner. The 3 sigma went from -2.07 to 2.18 mV at ss_cold; at tt, where
+   the operating point hardly changed, it went the same way, so the shift comes from the mismatch
+   draws, which the pair now shares with the bias and mirror devices (sigma 0.63 to 0.67 mV).
+
 DRC faults of the first tia_core
    The four bars of the substrate ring left pSD gaps at the corners (pSD.b), each rsil PCell drew
    its own EXTBlock 0.04 um from its neighbour's (EXTB.b), the Metal1 to Metal3 stacks on the well

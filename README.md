@@ -76,7 +76,7 @@ configurations at every corner:
 | Configuration | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|---|
 | signoff/tia_core.toml | tia_bandwidth, main TIA with the photodiode and the CTLE load, 2.5 Gb/s | at least 1.1 GHz | 1.116 GHz | ss_hot | tia_core extracted, tia and CTLE schematic |
-| signoff/ota_pair.toml | pair_offset, 30 mismatch samples, 3 sigma | within 3 mV | -2.07 mV | ss_cold | ota_pair extracted, mismatch |
+| signoff/ota_pair.toml | pair_offset, 30 mismatch samples, 3 sigma | within 3 mV | 2.18 mV | ss_cold | ota_pair extracted on the OTA's bias schematic, mismatch |
 
 Nothing stands in `signoff/pending`. Outside CI, `make crossed` runs each block's shortest bench
 and the chain's eyes and noise at ten corners that cross the locked ones (`crossed/corners.toml`),
