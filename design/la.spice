@@ -3,43 +3,43 @@
 * wire loads at 0.1 fF/um
 cw_iref iref vss 6f $ 60 um to the tail gates
 cw_o1p o1p vss 2f $ 20 um
-cw_o1n o1n vss 2f $ 20 um
-cw_o2p o2p vss 2f $ 20 um
-cw_o2n o2n vss 2f $ 20 um
+cw_o1n o1n vss 2f
+cw_o2p o2p vss 2f
+cw_o2n o2n vss 2f
 cw_t1 t1 vss 1f $ 10 um
-cw_t2 t2 vss 1f $ 10 um
-cw_t3 t3 vss 1f $ 10 um
+cw_t2 t2 vss 1f
+cw_t3 t3 vss 1f
 cw_vg3 vg3 vss 4f $ 40 um
 cw_yr yr vss 2f $ 20 um
 cw_tap tap vss 2f $ 20 um
 cw_pr pr vss 1f $ 10 um
-cw_pb pb vss 1f $ 10 um
-cw_da da vss 1f $ 10 um
-cw_tota tota vss 1f $ 10 um
+cw_pb pb vss 1f
+cw_da da vss 1f
+cw_tota tota vss 1f
 
 * reference
-xmref iref iref vss vss sg13_lv_nmos w=20u l=0.5u ng=4 $ 50 uA at 2.5 uA/um, low vdsat for the tails
+xmref iref iref vss vss sg13_lv_nmos w=20u l=0.5u ng=4 $ 2.5 uA/um, low vdsat for the tails
 
 * stage 1
 xt1 t1 iref vss vss sg13_lv_nmos w=280u l=0.5u ng=56 $ 700 uA
 xm1p o1n inp t1 vss sg13_lv_nmos w=30u l=0.13u ng=6 $ 12 uA/um
-xm1n o1p inn t1 vss sg13_lv_nmos w=30u l=0.13u ng=6 $ 12 uA/um
+xm1n o1p inn t1 vss sg13_lv_nmos w=30u l=0.13u ng=6
 xrl1p vdd o1p vss rppd w=1u l=2.5u $ 700 ohm, 0.49 V swing
-xrl1n vdd o1n vss rppd w=1u l=2.5u $ 700 ohm, 0.49 V swing
+xrl1n vdd o1n vss rppd w=1u l=2.5u
 
 * stage 2
 xt2 t2 iref vss vss sg13_lv_nmos w=200u l=0.5u ng=40 $ 500 uA
 xm2p o2n o1p t2 vss sg13_lv_nmos w=20u l=0.13u ng=6 $ 12 uA/um
-xm2n o2p o1n t2 vss sg13_lv_nmos w=20u l=0.13u ng=6 $ 12 uA/um
+xm2n o2p o1n t2 vss sg13_lv_nmos w=20u l=0.13u ng=6
 xrl2p vdd o2p vss rppd w=1u l=3.5u $ 970 ohm, 0.49 V swing
-xrl2n vdd o2n vss rppd w=1u l=3.5u $ 970 ohm, 0.49 V swing
+xrl2n vdd o2n vss rppd w=1u l=3.5u
 
 * stage 3, tail set by the swing replica
 xt3 t3 vg3 vss vss sg13_lv_nmos w=152u l=0.5u ng=16 $ 8 times the replica
 xm3p outn o2p t3 vss sg13_lv_nmos w=12u l=0.13u ng=4 $ small input load on stage 2
-xm3n outp o2n t3 vss sg13_lv_nmos w=12u l=0.13u ng=4 $ small input load on stage 2
+xm3n outp o2n t3 vss sg13_lv_nmos w=12u l=0.13u ng=4
 xrl3p vdd outp vss rppd w=4u l=11.2u $ 740 ohm unit of the replica
-xrl3n vdd outn vss rppd w=4u l=11.2u $ 740 ohm unit of the replica
+xrl3n vdd outn vss rppd w=4u l=11.2u
 
 * swing replica, i*r held at 0.24 vdd
 xmr pr vgr vss vss sg13_lv_nmos w=19u l=0.5u ng=2
