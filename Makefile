@@ -13,7 +13,7 @@ stimuli := $(STIM)/prbs7_2g5.spice $(STIM)/prbs7_1g25.spice $(STIM)/prbs7_3g2.sp
 	$(STIM)/prbs7_2g5_overload.spice $(STIM)/prbs7_1g25_overload.spice
 layouts := $(GDS)/tia_core.gds $(GDS)/ota_pair.gds
 
-.PHONY: all venv test eye layout layout-plots model-runs eye-runs model-plots eye-plots plots table crossed op-grid signoff clean
+.PHONY: all venv test eye layout layout-plots model-runs eye-runs model-plots eye-plots plots table crossed op-grid dark-margin signoff clean
 
 all: $(stimuli) layout
 
@@ -102,6 +102,12 @@ op-grid: all
 		signoff sim crossed/viello.toml $$bench --at vdd=1.08,1.14,1.2,1.26,1.32 | tee build/crossed/op_grid_$$bench.txt; \
 	done
 	signoff sim crossed/viello.toml eye_2g5 --at vdd=1.08,1.2,1.32 | tee build/crossed/op_grid_eye_2g5.txt
+
+# the dark case for the datasheet: the sink's current in the dark, 30 mismatch samples at each corner
+dark-margin: all
+	@mkdir -p build/crossed
+	signoff sim crossed/viello.toml dark_margin --corner tt,ss_cold,ss_hot,ff_cold --at rate=0,1 --samples 30 \
+		| tee build/crossed/dark_margin.txt
 
 # the datasheet's table of every row, from the last whole run of signoff/viello.toml
 table:

@@ -59,7 +59,8 @@ tia_core and ota_pair drawn and extracted (capacitance only) and the other block
      - risk
      - Replica standing current of 15 uA or more, main sink range 175 uA plus that at ss_cold,
        overload stated as about 250 uApp.
-     - row ``oc_loop_stability`` dark and at 150 uA mean
+     - row ``oc_loop_stability`` dark and at 150 uA mean; rows ``overload_2g5_*`` and
+       ``overload_1g25_*`` with 250 uApp light, every corner
    * - 7
      - On the 1 ms ramp the bias is settled before the ramp ends, so a time measured from the end
        of the ramp is negative and fails a lone maximum.
@@ -115,3 +116,59 @@ tia_core and ota_pair drawn and extracted (capacitance only) and the other block
      - The ladder's resistors are noiseless. The photocurrent's shot noise is left out, so the noise
        rows judge the receiver alone.
      - ``tests/test_photodiode.py`` (the model's own output noise is exactly zero)
+
+Second round
+------------
+
+The plan's later steps (the loop's acquisition, every block drawn, the avalanche-mode bias) were
+reviewed the same way against the specification and the existing circuit. Findings 14, 15, 17 and
+18 concern the avalanche mode, which is not built yet, so no test covers them today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - A trim of 16 steps over +-25% of the control current, a slope tolerance of +-15% and a trim
+       that scales the slope leave the avalanche gain between 3.9 and 7.6 against 4.2 to 6.4.
+     - fails the gain row at -40 C and 85 C
+     - Slope 11.3 nA/K within 8%, and an additive trim flat in temperature, 5 bits over +-0.5 uA.
+     - nothing yet: the avalanche mode is not built
+   * - 15
+     - With the converter fitted and the mode off, the diode sits at 7.5 V with 190 to 260 fF, the
+       TIA overshoots 12 to 16% at ff_cold, and the replica's MIM dummy would hold 7.5 V. Every bench
+       ties vpd to vdd.
+     - silent in CI
+     - The avalanche mode is a second assembly, and the specification's rows are judged with vpd on
+       vdd. In that mode ``apd`` restores the TIA's input capacitance, and the replica's dummy
+       becomes a dark half-area diode in both assemblies.
+     - nothing yet: the avalanche mode is not built
+   * - 16
+     - After slewing, the loop settles at its unity-gain frequency, lowest in the dark (7 kHz, 23 us
+       at ss_cold), so the step from 150 uA back to dark takes 116 to 141 us, beyond the planned
+       100 us, and power-up is never shown.
+     - fails the plan's own row
+     - Lock measured as the residual current inside the specification's 2 uA, within 200 us, with
+       a power-up case, and DC light to keep the run short.
+     - rows ``acquire_power_up``, ``acquire_dark_to_2g5``, ``acquire_dark_to_150`` and
+       ``acquire_150_to_dark`` at every corner; ``tests/test_lock.py``
+   * - 17
+     - The sink gives about 197 uA of diode current at ss_hot, while 250 uA at 10 dB extinction
+       puts 0.98 Vpp across 2.4 kOhm, so a current limit above 197 uA acts only after the offset
+       loop's output stage has left saturation.
+     - fails at ss_hot
+     - The current limit at 150 uA of mean diode current, the overload that the chain is proven to.
+     - rows ``overload_2g5_*`` and ``overload_1g25_*`` (250 uApp, 153 uA mean, every corner) prove
+       the chain at that mean; the limit itself is not built yet
+   * - 18
+     - The limit loop's gain varies 25 times, and a proportional limit crosses near 120 kHz, inside
+       the offset loop's range, with no phase margin.
+     - risk
+     - An integrating limit, its phase margin checked at its highest-gain point and its settling at
+       its lowest.
+     - nothing yet: the avalanche mode is not built

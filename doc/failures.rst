@@ -142,6 +142,29 @@ Operating point lost at crossed corners
    noise bench and 42 of eye_2g5 (14 corners at three supplies). The transient benches keep
    1e-4, which the kit's MOS models need.
 
+Lock 239 us after power-up at ss_cold
+   The first run of the ``acquire`` bench locked within 101 us after a step of light but 239 us
+   after the supply ramp, against 200 us. The mirror's doublet capacitor (6.9 pF from d2 to vdd)
+   carried d2 up with the supply and turned the mirror off, and the pair's half tail of 12 nA
+   took about 150 us to pull it back, while vcan sat 0.12 V above its final value. Tying the
+   capacitor to vss was rejected, because supply ripple would then reach the pair's output through
+   the mirror. The first stage's tail was doubled (ten units, 50 nA at ss_cold), which halves both
+   that time and the slew. Power-up then locked in 133 us at ss_cold, and the loop's least phase
+   margin fell from 75.7 to 67.3 deg (ff_cold, 150 uA, 1.25 Gb/s), its unity-gain frequency rising
+   to 313 kHz. These were ``signoff sim`` runs of ``acquire`` and ``oc_loop`` at the four corners,
+   figures of their time.
+
+Final operating point at 150 uA missed in the acquisition bench
+   ``acquire`` solves the final point before the transient, to judge the lock against it. At
+   ss_cold, 150 uA and 1.25 Gb/s that op failed at ``reltol=1e-4`` and fell back to a transient one
+   that stood 0.27 V from balance. It is now solved at ``reltol=1e-3``, as in the other linear
+   benches around the closed loop, and the transient returns to 1e-4.
+
+Start-up run lost halfway up the slow ramp
+   With every block on the bias's outputs, the 1 ms ramp of ``bias_startup`` stopped at 0.51 ms
+   at ss_cold with a time step too small at the rate pin. A largest step of 0.2 us in place of
+   1 us runs it through.
+
 3.2 Gb/s record judged too short
    The eye measurement asked the record to reach the end of the stimulus, which the rounded stop
    time missed by a fraction of a picosecond. It now asks only for the last instant that it
