@@ -1,33 +1,28 @@
-tia_bw: main tia with the photodiode, loaded by the ctle, 2.5 gb/s setting
-.include design/tia.spice
+tia_bw: main tia in the whole chain with the photodiode, the ctle loaded by the la, 2.5 gb/s setting
+* the configuration lists tia_core alone, so the other leaves come in as schematics
+.include bench/chain.spice
 .include design/ctle.spice
+.include design/la.spice
 .include design/bias.spice
-.include bench/photodiode.spice
+.include design/ota_pair.spice
+.param rate = 1
 
+* mean photocurrent of the 80 uapp input
+.param imean = 48.89u
 vdd vdd 0 {vdd}
 vpd vpd 0 {vdd}
-vrate rate_drive 0 {vdd}
-rrate rate_drive rate 1k
+vlight light 0 dc {imean/51e-6} ac 1
 
-* mean photocurrent of the 80 uapp input, 48.9 ua at 51 ma/w
-vlight light 0 dc 0.9586 ac 1
-xpd light pd vpd photodiode
-
-* the sink takes the mean photocurrent from a copy of itself, as the closed loop would
-ibal vdd vcan dc 48.9u
-xmbal vcan vcan 0 0 sg13_lv_nmos w=8u l=1u ng=2
-ccan vcan 0 10p
-
-xbias vdd 0 iref_tia iref_ctle iref_ota iref_la bias
-xtia vdd 0 vpd rate pd out ref vcan iref_tia tia
-xctle vdd 0 rate ref out ctle_outp ctle_outn iref_ctle ctle
-rota iref_ota vdd 10k
-rla iref_la vdd 10k
+* 1 GH closes the offset loop for the operating point and opens it for AC
+xdut vdd 0 vpd pd rate outp outn vcan_ota vcan viello_chain
+lhold vcan_ota vcan 1g
+.nodeset v(vcan_ota)=0.6
 
 .control
-op
+set num_threads=1
+save v(xdut.xpath.tia_out) i(v.xpd.vsense)
 ac dec 100 1e6 20e9
-let zt = abs(v(out) / i(v.xpd.vsense))
+let zt = abs(v(xdut.xpath.tia_out) / i(v.xpd.vsense))
 let zt_db = db(zt)
 meas ac zt_mid find zt_db at=20e6
 let zt_kohm = 10^(zt_mid/20) / 1e3
