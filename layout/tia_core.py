@@ -6,7 +6,7 @@ RESISTOR_ROW = "D RL RF RS ML MF MS RL RF RS D"
 
 # width, length and count of the segments of each resistor kind; with 4.5 ohm um / w at both heads
 # of every segment, each resistor keeps its value at tt
-SEGMENTS = {"L": ("1u", "27.765u", 4), "F": ("0.5u", "28.385u", 6), "S": ("0.5u", "25.22u", 6)}
+SEGMENTS = {"L": ("1u", "27.765u", 4), "F": ("0.5u", "28.385u", 6), "S": ("0.5u", "23.5u", 6)}
 ENDS = {"ML": [("vdd", "out")], "MF": [("out", "in")], "MS": [("in", "fs")],
         "RL": [("vdd", "rd1"), ("rd1", "rout")],
         "RF": [("rf1", "rin"), ("rout", "rf1")],
