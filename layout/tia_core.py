@@ -14,16 +14,23 @@ ENDS = {"ML": [("vdd", "out")], "MF": [("out", "in")], "MS": [("in", "fs")],
 SPACING = 0.4
 
 # rails as (offset, thickness): tracks below the resistor pads, rails above each row's active edge;
-# the thick ones carry load or supply current within the metal limits at 105 C
-TRACKS = {"rd1": (-0.9, 0.3), "rf1": (-1.6, 0.3), "rf2": (-2.3, 0.3), "vdd": (-3.2, 0.7)}
+# the thick ones carry load or supply current within the metal limits at 105 C; the replica's
+# midpoints cross the array in series with its loads, so their tracks are wide with six cuts an end
+TRACKS = {"rd1": (-1.0, 0.7), "rf1": (-2.0, 0.7), "rf2": (-3.0, 0.7), "vdd": (-4.0, 0.7)}
+CUTS = {"rd1": 3, "rf1": 3, "rf2": 3, "vdd": 2}
 INPUT_RAILS = {"vss": (0.6, 0.7), "fsr": (0.6, 0.7), "rout": (2.0, 0.7), "out": (3.3, 0.7)}
 BLEED_RAILS = {"vdd": (0.8, 1.0), "rout": (2.5, 0.7), "out": (4.3, 0.7)}
 DROPS = {"out": 0.8, "vdd": 0.8, "rd1": 0.5, "rout": 0.5}
 
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "psd": (14, 0), "res": (24, 0), "nwell": (31, 0),
-          "metal1": (8, 0), "metal2": (10, 0), "metal3": (30, 0), "metal4": (50, 0), "extblock": (111, 0)}
+          "metal1": (8, 0), "metal2": (10, 0), "metal3": (30, 0), "metal4": (50, 0), "metal5": (67, 0),
+          "extblock": (111, 0)}
 STACKS = {"poly": ("GatPoly", "Metal1"), "m12": ("Metal1", "Metal2"), "m13": ("Metal1", "Metal3"),
-          "m23": ("Metal2", "Metal3"), "m24": ("Metal2", "Metal4")}
+          "m23": ("Metal2", "Metal3"), "m24": ("Metal2", "Metal4"), "m25": ("Metal2", "Metal5"),
+          "m35": ("Metal3", "Metal5")}
+
+# the input leaves on metal4 toward the photodiode at the left edge, between two vss tracks
+EXIT = {"in": 0.3, "gap": 1.0, "shield": 0.5}
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
@@ -85,17 +92,20 @@ def via(kind, x, y, columns=1, rows=1):
     bottom, upper = STACKS[kind]
     cell = pcell("via_stack", b_layer=bottom, t_layer=upper, vn_columns=columns, vn_rows=rows)
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(grid(x), grid(y))))
+    # the metals that a stack passes through keep their minimum area
+    for level in range(int(bottom[-1]) + 1 if bottom.startswith("Metal") else 9, int(upper[-1])):
+        rect(f"metal{level}", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
 
 
-def extend(net, x, y, height):
+def extend(net, x, y, height, reach=0.0):
     key = next((key for key in rails if key[:2] == (net, grid(y))), (net, grid(y), height))
-    span = rails.setdefault(key, [x, x])
-    span[0], span[1] = min(span[0], x), max(span[1], x)
+    span = rails.setdefault(key, [x - reach, x + reach])
+    span[0], span[1] = min(span[0], x - reach), max(span[1], x + reach)
 
 
 def tap(net, x, y, height, kind="m12", columns=1):
     via(kind, x, y, columns, rows=1 if height < 0.5 else 2)
-    extend(net, x, y, height)
+    extend(net, x, y, height, reach=max(0.0, 0.205 * columns - 0.31))
 
 
 def draw_rails():
@@ -194,7 +204,7 @@ def channel(ends, bottom):
             offset, height = TRACKS[net]
             y = bottom + offset
             rect("metal1", x - width / 2, pad.top, x + width / 2, y)
-            tap(net, x, y, height, columns=2 if width > 0.5 else 1)
+            tap(net, x, y, height, columns=CUTS[net])
         elif net != "vss":
             drops[net] = (x, pad.top, width)
     return drops
@@ -253,7 +263,7 @@ def place_sinks(rin_x, y, right):
         x = centre(device.gates[0])
         level = join_gates(device, "top", [x])
         stubs[net] = rect("metal1", x - 0.13, level - 0.08, x + 0.13, level + 0.6)
-    return mbs, ms, stubs
+    return mbs, ms, tie, stubs
 
 
 def place_switches(x, y):
@@ -332,19 +342,66 @@ def guard_ring(box, margin=1.2):
         strip = side.strips[0]
         rect("metal1", strip.left, lower.strips[0].top - 0.1, strip.right, strip.bottom)
         rect("metal1", strip.left, strip.top, strip.right, upper.strips[0].bottom + 0.1)
-    return sides
+    bars = {"bottom": lower, "top": upper, "left": sides[0], "right": sides[1]}
+    return db.DBox(left, bottom, right, top_edge), bars
 
 
-def tie_to_ring(sides, units, y):
+def strap_ring(ring, bars):
+    """Metal2 along the middle of each bar, with a row of cuts down the bar's metal1."""
+    inner = ring.enlarged(-0.3, -0.3)
+    for x1, y1, x2, y2 in ((inner.left, inner.bottom, inner.right, inner.bottom), (inner.left, inner.top, inner.right, inner.top),
+                           (inner.left, inner.bottom, inner.left, inner.top), (inner.right, inner.bottom, inner.right, inner.top)):
+        rect("metal2", x1 - 0.25, y1 - 0.25, x2 + 0.25, y2 + 0.25)
+    for bar in bars.values():
+        strip = bar.strips[0]
+        length, along = max(strip.width(), strip.height()), strip.width() > strip.height()
+        count = int((length - 0.3) / 0.41)
+        via("m12", centre(strip), middle(strip), columns=count if along else 1, rows=1 if along else count)
+
+
+def tie_to_ring(bars, units, y):
     """Dummy stripes to the ring, and the ring to the vss rail."""
-    for (_, stripes), side in ((units[0], sides[0]), (units[-1], sides[1])):
+    for (_, stripes), side in ((units[0], bars["left"]), (units[-1], bars["right"])):
         strip = side.strips[0]
         for pad in stripes[0].strips:
             rect("metal1", min(pad.left, strip.left), pad.bottom, max(pad.right, strip.right), pad.top)
-    x = centre(sides[0].strips[0])
+    x = centre(bars["left"].strips[0])
     (left, _), = [span for (net, at, _), span in rails.items() if net == "vss" and at == grid(y)]
-    via("m12", x, y, rows=2)
     rect("metal2", x - 0.2, y - 0.35, left, y + 0.35)
+
+
+def vss_spine(plate, ring):
+    """vss from the plate to the ring: metal4 to the top and bottom bars, metal5 to the right one."""
+    x, y = plate.left + 0.5, middle(plate)
+    via("m35", x, y, columns=2, rows=2)
+    for at in (ring.bottom + 0.3, ring.top - 0.3):
+        via("m24", x, at, columns=2)
+    rect("metal5", x - 0.5, y - 0.4, ring.right - 0.05, y + 0.4)
+    via("m25", ring.right - 0.3, y, rows=2)
+    return rect("metal4", x - 0.5, ring.bottom + 0.05, x + 0.5, ring.top - 0.05)
+
+
+def input_exit(start, y, ring, spine):
+    """in from its metal2 rail to metal4, out to the left edge between vss tracks that run from the edge to the spine."""
+    via("m24", start, y)
+    offset = (EXIT["in"] + EXIT["shield"]) / 2 + EXIT["gap"]
+    for at in (y - offset, y + offset):
+        rect("metal4", ring.left, at - EXIT["shield"] / 2, spine.right, at + EXIT["shield"] / 2)
+        via("m24", ring.left + 0.3, at)
+    return rect("metal4", ring.left, y - EXIT["in"] / 2, start + 0.2, y + EXIT["in"] / 2)
+
+
+def tap_strip(extent, bleed, plate):
+    """A substrate tap along the input row, under it, with cuts up to the vss plate."""
+    ties = bleed[3]
+    y = extent.bottom - 1.45
+    assert y - 0.31 >= ties[1].activ.top + 0.24, "the tap strip runs into the bleed well"
+    strip = Device(pcell("ptap1", w=f"{grid(extent.width()):.3f}u", l="0.5u"), extent.left, y).strips[0]
+    count = int((plate.width() - 1.0) / 3.0)
+    for k in range(count + 1):
+        x = plate.left + 0.9 + k * (plate.width() - 1.8) / count
+        via("m13", x, middle(strip), columns=2)
+        rect("metal2", x - 0.7, middle(strip) - 0.35, x + 0.7, middle(strip) + 0.35)
 
 
 def resistor_array(y):
@@ -363,7 +420,7 @@ def device_row(drops, y, turn):
     array = db.DBox(inputs[0][1].activ.left, y, inputs[-1][1].activ.right, inputs[0][1].activ.top)
     in_y = middle(bars["in"])
 
-    mbs, ms, ports = place_sinks(drops["rin"][0], y, array.left)
+    mbs, ms, tie, ports = place_sinks(drops["rin"][0], y, array.left)
     rect("metal1", ms.strips[1].left, ms.strips[1].top, ms.strips[1].right, in_y)
     tap("in", centre(ms.strips[1]), in_y, 0.3)
     tap("in", bars["in"].left + 0.15, in_y, 0.3)
@@ -383,7 +440,8 @@ def device_row(drops, y, turn):
     drop(drops, "fs", in_y)
     drop(drops, "rin", mbs.strips[1].top)
     ports.update(bars)
-    return array, well, tgp, rate_y, ports
+    extent = db.DBox(tie.activ.left, y, array.right, array.top)
+    return array, extent, well, tgp, rate_y, ports
 
 
 def bleed_rows(left, right, top_edge):
@@ -412,13 +470,13 @@ def supplies(array, well, tgp, bleed, vdd_y, y):
     strap("vdd", centre(well.activ), 0.7, [(y + 1.0, "m13", 1)] + rows("vdd", columns=1) + [(at, "m13", 1) for at in ties_y])
     strap("rout", centre(tgp.strips[7]), 0.7, [(y + INPUT_RAILS["rout"][0], "m23", 2)] + rows("rout", columns=1))
     strap("out", centre(array), 1.4, [(y + INPUT_RAILS["out"][0], "m24", 3)] + rows("out", "m24"), "metal4")
-    vss = rect("metal3", array.left - 0.3, y - 1.0, array.right + 0.3, y + 1.6)
+    vss = rect("metal3", array.left - 0.3, y - 1.7, array.right + 0.3, y + 1.6)
     return vdd, vss
 
 
 def labels(ports, rate_y, y):
     for net, box in ports.items():
-        layer = "metal3" if net in ("vdd", "vss") else "metal1"
+        layer = {"vdd": "metal3", "vss": "metal3", "in": "metal4"}.get(net, "metal1")
         label(net, layer, db.DBox(box.left, box.bottom, box.left + 0.26, box.bottom + 0.26))
     for net, at in (("out", y + INPUT_RAILS["out"][0]), ("rout", y + INPUT_RAILS["rout"][0]), ("rate", rate_y)):
         (start, _), = [span for (name, level, _), span in rails.items() if name == net and level == grid(at)]
@@ -429,17 +487,25 @@ def main():
     device_y = 0.0
     array_y = device_y + 9.6
     units, drops = resistor_array(array_y)
-    array, well, tgp, rate_y, ports = device_row(drops, device_y, array_y - 4.4)
+    array, extent, well, tgp, rate_y, ports = device_row(drops, device_y, array_y - 4.4)
     # the upper tap's buried layer keeps 1.5 um from the switch well's tap
     bleed = bleed_rows(units[0][1][0].body.left, units[-1][1][-1].body.right, device_y - 2.14)
     ports["vbl"] = bleed[-1]
     vdd_y = units[0][1][0].strips[0].bottom + TRACKS["vdd"][0]
     ports["vdd"], ports["vss"] = supplies(array, well, tgp, bleed, vdd_y, device_y)
+    tap_strip(extent, bleed, ports["vss"])
     draw_rails()
-    sides = guard_ring(top.dbbox())
-    tie_to_ring(sides, units, device_y + INPUT_RAILS["vss"][0])
+    ring, bars = guard_ring(top.dbbox())
+    strap_ring(ring, bars)
+    tie_to_ring(bars, units, device_y + INPUT_RAILS["vss"][0])
+    spine = vss_spine(ports["vss"], ring)
+    (start, _), = [span for (net, _, _), span in rails.items() if net == "in"]
+    ports["in"] = input_exit(start + 0.6, middle(ports["in"]), ring, spine)
     labels(ports, rate_y, device_y)
 
 
 main()
-layout.write(out)
+# no timestamps, so that the same script writes the same bytes
+options = db.SaveLayoutOptions()
+options.gds2_write_timestamps = False
+layout.write(out, options)
