@@ -19,7 +19,7 @@ xctle vdd vss rate tia_ref tia_out ctle_outp ctle_outn iref_ctle ctle
 xla vdd vss ctle_outp ctle_outn outp outn iref_la la_vg3 la_vgr la
 xloop vdd vss outp outn vcan_ota iref_ota offset_loop
 
-cw_pd pd vss 3f $ 30 um from the photodiode
+cw_pd pd vss 3f $ 30 um from tia_core's left edge to the photodiode pad, beside vss tracks
 cw_tia_out tia_out vss 6f $ 60 um
 cw_tia_ref tia_ref vss 6f $ 60 um
 cw_ctle_outp ctle_outp vss 4f $ 40 um
