@@ -188,7 +188,7 @@ with bcs (sf_hot_hv, fs_hot_hv). Every row below holds at all ten, on the same n
      - Where
    * - tia_bandwidth (signoff/tia_core.toml)
      - at least 1.1 GHz
-     - 1.184 GHz
+     - 1.200 GHz
      - ff_hot_lv_wcs
    * - tia_stability, replica_stability
      - at most 10%
@@ -255,7 +255,7 @@ Blocks
      - Contents
    * - tia_core, tia
      - main and half-scale replica NMOS common-source stages, 800 Ohm rsil loads with PMOS bleeds,
-       2.4 kOhm rsil feedback with a switched 2.2 kOhm branch behind a transmission gate at its
+       2.4 kOhm rsil feedback with a switched 2.0 kOhm branch behind a transmission gate at its
        output end, the cancellation sink and the replica's standing sink, the reference low-pass
        and the bias mirrors
    * - ctle
@@ -303,10 +303,12 @@ capacitance extraction and one row on the cell alone at every corner.
        bleeds ``D M R M M R M D`` in two rows of 40/0.5 um eight-finger units in one well; rsil
        array ``D RL RF RS ML MF MS RL RF RS D`` of equal serpentine units, the replica's two units
        of each kind one period either side of the main unit; the cancellation sink beside the
-       replica's standing sink; substrate ring
-     - tia_bandwidth: -3 dB bandwidth of the main TIA with the photodiode and the CTLE load,
-       2.5 Gb/s, at least 1.1 GHz
-     - 1.486 GHz (tt), 1.383 GHz (ss_cold), 1.116 GHz (ss_hot), 2.007 GHz (ff_cold)
+       replica's standing sink; substrate ring strapped on Metal2 and tied to vss on every side,
+       and a tap strip under the input row; ``in`` leaves on Metal4 at the left edge between vss
+       tracks
+     - tia_bandwidth: -3 dB bandwidth of the main TIA in the whole chain with the photodiode, the
+       CTLE loaded by the LA, 2.5 Gb/s, at least 1.1 GHz
+     - 1.506 GHz (tt), 1.400 GHz (ss_cold), 1.121 GHz (ss_hot), 2.028 GHz (ff_cold)
    * - ota_pair
      - 69.9 x 11.4 um
      - ``D A B B A D`` of 4/10 um one-finger devices, substrate ring
@@ -314,13 +316,15 @@ capacitance extraction and one row on the cell alone at every corner.
      - -2.07 mV at every corner
 
 The figures come from ``signoff run signoff/tia_core.toml`` and ``signoff run
-signoff/ota_pair.toml``. The extracted wiring adds 5.6 fF to the TIA input and 55 fF to its output,
+signoff/ota_pair.toml``. The extracted wiring adds 8.4 fF to the TIA input and 56 fF to its output,
 most of the latter from the bleeds' drain strips. The input node carries the photodiode's 480 fF,
-so it is kept to one short bar across the main gates.
+so it is kept to one short bar across the main gates and a 0.3 um Metal4 exit to the left edge,
+1.0 um from a vss track on either side, which adds 2.9 fF. The parent carries the remaining 30 um
+to the photodiode's pad as ``cw_pd`` (0.1 fF/um).
 
-Extraction is capacitance only. One exploratory run of ``tia_bw`` with resistance extracted as
-well (``parasitics = "rc"``) gave 1.07 GHz at ss_hot, under the 1.1 GHz of the row. Its resistor
-network, which holds branches of several megaohms from Magic's resistance extraction, was not
+Extraction is capacitance only. One exploratory run of the earlier ``tia_bw``, with the CTLE
+unloaded, with resistance extracted as well (``parasitics = "rc"``) gave 1.07 GHz at ss_hot, under
+the 1.1 GHz of the row. Its resistor network, which holds branches of several megaohms from Magic's resistance extraction, was not
 examined further, so that figure is neither signed off nor used.
 
 .. figure:: tia_core_layout.png

@@ -38,6 +38,26 @@ Low-frequency tail on the step
    The bleed's gate-drain capacitance coupled the output onto vbl and added 1.4% of
    transimpedance below 3 MHz. The vbl capacitor was raised from 1 to 2 pF.
 
+Rate switch 357 Ohm at ss_cold
+   At ss_cold only the switch's PMOS conducts (vsg 0.72 V against a threshold of 0.59 V, its
+   n-well at vdd), so the 32 um switch measured 357 Ohm at its terminals' 0.72 V against the
+   230 Ohm that its branch had been trimmed for, and the switched branch stood 5.8% above the fixed
+   one. Widening the PMOS to 48 or 64 um brought it to 238 or 179 Ohm, but its gate and junction
+   capacitance on out and fs cost 26 to 28 MHz of bandwidth at ss_hot. The width was kept and the
+   branch's six segments were shortened from 25.22 to 23.5 um, so that the branch equals the fixed
+   one at ss_cold; where the switch conducts better it is lower, by 6.6% at tt (237 Ohm), 8.0% at
+   ss_hot (274 Ohm) and 6.8% at ff_cold (158 Ohm). The 2.5 Gb/s transimpedance at tt fell from
+   0.973 to 0.942 kOhm. These were a scratch deck of the switch alone on the kit's corner models
+   and ``tia_bw`` with the schematic core.
+
+Bandwidth 1.0996 GHz at ss_hot in the whole chain
+   ``tia_bw`` had fed the sink from an ideal 48.9 uA source through a copy of itself and 10 pF,
+   left the CTLE unloaded and tied the OTA and LA bias outputs to vdd through 10 kOhm, and gave
+   1.116 GHz at ss_hot. Rewritten on the whole chain, with the LA as the CTLE's load, the real bias
+   and the offset loop held open for AC by 1 GH, it gave 1.0996 GHz with the same extracted core,
+   under the row's 1.1 GHz. The switched branch's trim above lowers the 2.5 Gb/s feedback at ss_hot
+   by 3.1%, which gave 1.126 GHz, and 1.121 GHz once the input's exit was drawn.
+
 CTLE and LA
 -----------
 
@@ -179,6 +199,38 @@ Resistor values after segmentation
    4.5 Ohm um / w at both heads. The first segment lengths, from a hand formula, left the
    resistors 0.05 to 0.08% high. The lengths were trimmed on the 5 nm grid until each resistor
    matched its schematic value at tt within 0.005% in ngspice.
+
+Input not brought out
+   ``in`` was labelled on the Metal1 bar over the main gates and never reached the cell's edge, and
+   no level above put the wire to the photodiode on it. It now leaves on a 0.3 um Metal4 track to
+   the left edge, away from out, between two 0.5 um vss tracks that run from the edge to the vss
+   spine. With the vss tracks 0.4 um away the exit added 5.4 fF to in and cost 8 MHz at ss_hot; at
+   1.0 um it adds 2.9 fF (in 5.6 to 8.4 fF, 0.16 fF/um along the track). The wire from the cell's
+   edge to the photodiode's pad stays the parent's estimate ``cw_pd``, 30 um at 0.1 fF/um.
+
+Replica midpoints 27 to 29 Ohm
+   The replica's series midpoints rd1, rf1 and rf2 crossed the array on 0.3 um Metal2 tracks of
+   29 to 37 um with one Via1 cut at each end, about 27 to 29 Ohm each from the kit's 88 mOhm/sq
+   and 9 Ohm a cut. They lie in series with the replica's loads alone, so its 1.6 kOhm rd read
+   1.7% high. The tracks are now 0.7 um with six cuts an end, about 7 to 8 Ohm, and rd1 is 0.4% of
+   the replica's rd. The extraction is capacitance only, so no simulation sees either figure.
+
+Substrate ring tied at one point
+   The ring was the ptap PCell's 0.16 um Metal1, about 39 Ohm a side, joined to vss at one point,
+   and the input row had no tap within 17.8 um. The ring is now strapped on Metal2 over a row of
+   cuts on every bar and tied to vss on every side: the left by the Metal2 vss rail and the input's
+   vss tracks, the top and bottom by a Metal4 spine from the vss plate, the right by Metal5 from the
+   spine. A tap strip runs 1 um under the input row from the sinks' tap to the array's end, with
+   cuts up to the vss plate.
+
+DRC of the straps
+   Via stacks that pass through Metal3 and Metal4 left those metals under their minimum area
+   (M3.d, M4.d), and the left tie's own Via1 overlapped the ring strap's row of cuts (V1.a, V1.b).
+   Every stack now pads the metals it passes through, and the tie lost its own via.
+
+Layout built to different bytes
+   KLayout wrote the time of the build into the GDS, so two builds of the same script differed.
+   The script now writes without timestamps, and two builds compare equal with ``cmp``.
 
 Replica overshoot grows with the layout
    The half-scale replica carries proportionally more wiring than the main stage (35 fF on rout

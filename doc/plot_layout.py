@@ -14,6 +14,7 @@ LAYERS = [
     (29, 0, 0x222222, 0, "Via2"),
     (30, 0, 0xff7f0e, 11, "Metal3"),
     (50, 0, 0x17becf, 12, "Metal4"),
+    (67, 0, 0x8c8c00, 1, "Metal5"),
 ]
 
 view = pya.LayoutView()

@@ -75,7 +75,7 @@ configurations at every corner:
 
 | Configuration | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|---|
-| signoff/tia_core.toml | tia_bandwidth, main TIA with the photodiode and the CTLE load, 2.5 Gb/s | at least 1.1 GHz | 1.116 GHz | ss_hot | tia_core extracted, tia and CTLE schematic |
+| signoff/tia_core.toml | tia_bandwidth, main TIA in the whole chain with the photodiode, the CTLE loaded by the LA, 2.5 Gb/s | at least 1.1 GHz | 1.121 GHz | ss_hot | tia_core extracted, the rest of the chain schematic |
 | signoff/ota_pair.toml | pair_offset, 30 mismatch samples, 3 sigma | within 3 mV | -2.07 mV | ss_cold | ota_pair extracted, mismatch |
 
 Nothing stands in `signoff/pending`. Outside CI, `make crossed` runs each block's shortest bench
@@ -87,7 +87,8 @@ The faults check of each configuration applies the planted slips in `tests/fault
 project and expects a named row to fail: the offset loop's OTA inputs swapped
 (oc_loop_stability), the first CTLE stage's degeneration capacitor tied to ground
 (sensitivity_target), the LA replica amplifier's pole capacitor drawn a tenth of its size
-(la_replica_stability), and the TIA core's input strap drawn beside its output (tia_bandwidth).
+(la_replica_stability), and the TIA core's input exit drawn beside its output without its vss shield
+(tia_bandwidth).
 
 The datasheet is `doc/datasheet.rst`. The design review of the plan is `doc/design_review.rst`,
 and the failures met while designing are in `doc/failures.rst`.
