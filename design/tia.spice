@@ -10,7 +10,7 @@ xrref rout ref vss rppd w=1u l=155u $ 40k
 xcref ref vss cap_cmim w=26u l=26u $ 1 pF, corner 4 MHz
 
 * rate inverter
-xinvn rateb rate vss vss sg13_lv_nmos w=1u l=0.13u $ static level, small
+xinvn rateb rate vss vss sg13_lv_nmos w=1u l=0.13u
 xinvp rateb rate vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * bias mirrors
@@ -24,7 +24,7 @@ xcbl vbl vdd cap_cmim w=36.5u l=36.5u $ 2 pF, corner 1.6 MHz, holds vbl against 
 cw_rin rin vss 2f $ 20 um
 cw_rout rout vss 4f $ 40 um
 cw_rateb rateb vss 10f $ 100 um
-cw_vblr vblr vss 2f $ 20 um
-cw_ref ref vss 2f $ 20 um
+cw_vblr vblr vss 2f
+cw_ref ref vss 2f
 
 .ends tia

@@ -82,7 +82,7 @@ xrfsr11 rfsr_i rfsr_j vss rsil w=0.5u l=23.5u
 xrfsr12 rfsr_j fsr vss rsil w=0.5u l=23.5u
 xtgnr fsr rate rout vss sg13_lv_nmos w=4u l=0.13u ng=1
 xtgpr fsr rateb rout vdd sg13_lv_pmos w=16u l=0.13u ng=4
-xmbs rin vbs vss vss sg13_lv_nmos w=4.4u l=1u ng=2 $ standing sink, 23 ua main-equivalent keeps the bleed in saturation at ss_hot
+xmbs rin vbs vss vss sg13_lv_nmos w=4.4u l=1u ng=2 $ 7.2 to 11.8 uA over the corners (14 to 24 uA main-equivalent), keeps the bleed in saturation at ss_hot
 
 * dummies at the array ends
 xdma vss vss vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ input array
