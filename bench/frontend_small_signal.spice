@@ -1,7 +1,8 @@
 * front end at one operating point: the photodiode, the tia, the ctle and the cancellation loop, loaded by the la and the sampler
 * the sensitivity and model_check commands write the title, $SIGNOFF_HEADER, $SIGNOFF_NETLIST and these parameters above it:
-*   light (v, 1 v is 1 mw), setting (1 for 2.5 gb/s, 0 for 1.25 gb/s), and the .csparam lines
-*   f1 and lines (the model's frequency lines k*f1, k = 1 .. lines), fband (top of the noise band)
+*   imean (the mean photocurrent, a), setting (1 for 2.5 gb/s, 0 for 1.25 gb/s), and the .csparam lines
+*   f1 and lines (the model's frequency lines k*f1, k = 1 .. lines), fband (top of the noise band), ffull (top of the full band)
+* 1 v of light is 1 mw, 51 ua of photocurrent at 51 ma/w
 .include design/tia.spice
 .include design/offset_loop.spice
 .include design/viello.spice
@@ -13,7 +14,7 @@ vpd vpd 0 {vdd}
 vsampler vdds 0 {vdd}
 vrate rate_drive 0 {setting*vdd}
 rrate rate_drive rate 1k
-vlight light 0 dc {light} ac 1
+vlight light 0 dc {imean/51e-6} ac 1
 
 xpd light pd vpd photodiode
 xdut vdd 0 vpd pd rate outp outn viello
@@ -57,5 +58,10 @@ wrdata response_sweep.txt ipd_re ipd_im tia_re tia_im ctle_re ctle_im
 noise v(xdut.xchain.ctle_outp, xdut.xchain.ctle_outn) vlight lin 1000 10e6 $&fband
 setplot previous
 wrdata noise_density.txt onoise_spectrum
+
+* the same to ffull, for the rms over the full band
+noise v(xdut.xchain.ctle_outp, xdut.xchain.ctle_outn) vlight lin 2000 10e6 $&ffull
+setplot previous
+wrdata noise_density_full.txt onoise_spectrum
 .endc
 .end

@@ -1,6 +1,6 @@
 * the limiting amplifier alone, its inputs at the ctle's output common mode, loaded by the sampler
 * the sensitivity command writes the title, $SIGNOFF_HEADER, $SIGNOFF_NETLIST and the parameters
-*   cm (the ctle's output common mode from the front-end run) and the .csparam line fband above it
+*   cm (the ctle's output common mode from the front-end run) and the .csparam lines fband and ffull above it
 .include bench/sampler_load.spice
 
 vdd vdd 0 {vdd}
@@ -23,5 +23,8 @@ setplot previous
 set wr_singlescale
 set wr_vecnames
 wrdata la_noise_density.txt inoise_spectrum
+noise v(outp, outn) vin lin 2000 10e6 $&ffull
+setplot previous
+wrdata la_noise_density_full.txt inoise_spectrum
 .endc
 .end

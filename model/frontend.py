@@ -16,6 +16,7 @@ LIGHT_PER_VOLT = 1e-3
 EXTINCTION_DB = 10.0
 OFFSET_A = 2e-6
 BAND_LOW = 10e6
+FULL_BAND = 20e9
 BITS = 127
 LINES_PER_RATE = 8
 
@@ -35,6 +36,8 @@ class FrontEnd:
     equalizer: np.ndarray       # A_ctle(f): the last CTLE stage over the TIA's output
     ctle_noise: float           # rms output noise at the last CTLE stage, 10 MHz to the bit rate, V
     la_noise: float             # rms input-referred noise of the LA over the same band, V
+    ctle_noise_full: float      # the same from 10 MHz to FULL_BAND, V
+    la_noise_full: float
 
     @property
     def response(self):
@@ -43,7 +46,13 @@ class FrontEnd:
 
     @property
     def sigma(self):
+        """The model's noise: the CTLE's and the LA's, uncorrelated, in quadrature, V."""
         return float(np.hypot(self.ctle_noise, self.la_noise))
+
+    @property
+    def sigma_full(self):
+        """The same over the full band, 10 MHz to FULL_BAND, for comparison, V."""
+        return float(np.hypot(self.ctle_noise_full, self.la_noise_full))
 
     @property
     def midband(self):
@@ -74,11 +83,6 @@ def mean_current(ipp):
     return (zero + one) / 2
 
 
-def light_volts(current):
-    """The light source's volts for a photocurrent at DC (1 V is 1 mW)."""
-    return current / RESPONSIVITY / LIGHT_PER_VOLT
-
-
 def figure(log_path, name):
     """A 'name = number' line of a block run's log."""
     try:
@@ -97,20 +101,28 @@ def figure(log_path, name):
     return value
 
 
-def band_rms(path, columns, rate):
-    """sqrt of the integral of a noise density record (V/sqrt(Hz)) from 10 MHz to the bit rate, by the trapezoid rule."""
+def density(path, columns, top):
+    """(frequency, density) of a noise density record (V/sqrt(Hz)) that spans 10 MHz to top."""
     data = read(path, columns)
-    frequency, density = data[:, 0], data[:, 1]
-    if len(data) < 100 or not np.isclose(frequency[0], BAND_LOW, rtol=1e-6) or not np.isclose(frequency[-1], rate, rtol=1e-6):
+    frequency, values = data[:, 0], data[:, 1]
+    if len(data) < 100 or not np.isclose(frequency[0], BAND_LOW, rtol=1e-6) or not np.isclose(frequency[-1], top, rtol=1e-6):
         raise RecordError(f"{path}: {len(data)} points from {frequency[0]:.6e} to {frequency[-1]:.6e} Hz, "
-                          f"expected 100 or more over the band {BAND_LOW:.6e} to {rate:.6e} Hz")
-    if np.any(density <= 0):
+                          f"expected 100 or more over the band {BAND_LOW:.6e} to {top:.6e} Hz")
+    if np.any(np.diff(frequency) <= 0):
+        raise RecordError(f"{path}: the frequencies do not rise")
+    if np.any(values <= 0):
         raise RecordError(f"{path}: a density that is not positive")
-    return float(np.sqrt(trapezoid(density ** 2, frequency)))
+    return frequency, values
 
 
-def load(rate, response_path, ctle_noise_path, la_noise_path):
-    """The front end from its block records: the AC run's lines and the two noise densities."""
+def band_rms(path, columns, top):
+    """sqrt of the integral of a noise density record from 10 MHz to top, by the trapezoid rule."""
+    frequency, values = density(path, columns, top)
+    return float(np.sqrt(trapezoid(values ** 2, frequency)))
+
+
+def load(rate, response_path, ctle_noise_path, la_noise_path, ctle_full_path, la_full_path):
+    """The front end from its block records: the AC run's lines and the two noise densities, to the bit rate and to FULL_BAND."""
     data = read(response_path, RESPONSE_COLUMNS)
     f1, count = lines(rate)
     expected = f1 * np.arange(1, count + 1)
@@ -124,7 +136,9 @@ def load(rate, response_path, ctle_noise_path, la_noise_path):
     dc_current = RESPONSIVITY * LIGHT_PER_VOLT
     return FrontEnd(rate=rate, frequency=data[:, 0], ladder=ipd / dc_current, transimpedance=tia / ipd,
                     equalizer=ctle / tia, ctle_noise=band_rms(ctle_noise_path, CTLE_NOISE_COLUMNS, rate),
-                    la_noise=band_rms(la_noise_path, LA_NOISE_COLUMNS, rate))
+                    la_noise=band_rms(la_noise_path, LA_NOISE_COLUMNS, rate),
+                    ctle_noise_full=band_rms(ctle_full_path, CTLE_NOISE_COLUMNS, FULL_BAND),
+                    la_noise_full=band_rms(la_full_path, LA_NOISE_COLUMNS, FULL_BAND))
 
 
 def pulse(front):
@@ -140,15 +154,22 @@ def pattern():
 
 
 def analyse(front):
-    """Sensitivity, eye and noise figures of one front end."""
+    """Sensitivity, eye and noise figures of one front end.
+
+    sens_a is at the best sampling delay; sens_window_a the worst within WINDOW_UI of it; sens_no_offset_a
+    the best without the offset term.
+    """
     shape = pulse(front)
     bits = pattern()
     amplitude, delay = link.sensitivity(shape, bits, front.sigma, front.offset)
+    window, window_delay = link.window_sensitivity(shape, bits, front.sigma, front.offset, delay)
+    no_offset, _ = link.sensitivity(shape, bits, front.sigma, 0.0)
     best, eye, cursor = link.best_phase_eye(shape, bits)
     if cursor[0] <= 0 or eye <= 0:
         raise link.ModelError("the chain's eye at the last CTLE stage is closed or inverted")
     # the loop removes the pattern's mean, which shifts every cursor alike and leaves the eye as it is
     baseline = float(np.mean(cursor[1:]))
-    return {"sens_a": amplitude, "delay": delay, "eye_v_per_a": eye, "main_v_per_a": float(cursor[0] - baseline),
+    return {"sens_a": amplitude, "delay": delay, "sens_window_a": window, "window_ui": (window_delay - delay) / link.PHASES,
+            "sens_no_offset_a": no_offset, "eye_v_per_a": eye, "main_v_per_a": float(cursor[0] - baseline),
             "isi_v_per_a": link.isi(cursor, baseline), "sigma_v": front.sigma, "offset_v": front.offset, "zt_ohm": front.zt_mid,
             "pulse": shape}

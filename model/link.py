@@ -10,8 +10,9 @@ from scipy.special import log_ndtr, logsumexp
 
 Q_TARGET = 7.03
 LOG_BER_TARGET = float(log_ndtr(-Q_TARGET))
-PHASES = 64
+PHASES = 80
 LATENCY_UI = 4
+WINDOW_UI = 0.1
 
 
 class ModelError(Exception):
@@ -108,6 +109,32 @@ def sensitivity(pulse, pattern, sigma, offset, phases=PHASES):
     if not np.isfinite(found[best]):
         raise ModelError("the eye is closed at every sampling delay")
     return found[best], best
+
+
+def window_steps(phases=PHASES, window_ui=WINDOW_UI):
+    """The window's half width in steps of 1/phases UI, which must be a whole number of them."""
+    steps = round(window_ui * phases)
+    if steps < 1 or abs(steps - window_ui * phases) > 1e-9:
+        raise ModelError(f"a window of {window_ui:g} UI is not a whole number of steps at {phases} phases a UI")
+    return steps
+
+
+def window_sensitivity(pulse, pattern, sigma, offset, delay, phases=PHASES, window_ui=WINDOW_UI):
+    """(amplitude, delay): the worst least amplitude over the sampling delays within window_ui of delay.
+
+    A sampler sits where its clock puts it, so this is the sensitivity of one whose phase may lie
+    anywhere within the window about the best delay.
+    """
+    if sigma <= 0 or offset < 0:
+        raise ModelError("the noise must be positive and the offset not negative")
+    steps = window_steps(phases, window_ui)
+    bits = len(pattern)
+    delays = np.arange(delay - steps, delay + steps + 1)
+    found = [amplitude_at_target(levels(cursors(pulse, bits, p, phases), pattern), pattern, sigma, offset) for p in delays]
+    worst = int(np.argmax(found))
+    if not np.isfinite(found[worst]):
+        raise ModelError(f"the eye is closed within {window_ui:g} UI of the best sampling delay")
+    return found[worst], int(delays[worst])
 
 
 def ber_curve(pulse, pattern, sigma, offset, amplitudes, delay, phases=PHASES):

@@ -21,14 +21,17 @@ def block_runs(folder, rate, setting, current):
     f1, count = frontend.lines(rate)
     text = spice.deck(f"front end, {rate / 1e9:g} gb/s setting, {current * 1e6:.3f} ua mean",
                       "bench/frontend_small_signal.spice",
-                      params=[("light", frontend.light_volts(current)), ("setting", setting)],
-                      csparams=[("f1", f1), ("lines", count), ("fstop", f1 * count), ("fband", rate)])
-    log = spice.run(folder, "frontend", text, expect=["response_lines.txt", "response_sweep.txt", "noise_density.txt"])
+                      params=[("imean", current), ("setting", setting)],
+                      csparams=[("f1", f1), ("lines", count), ("fstop", f1 * count), ("fband", rate),
+                                ("ffull", frontend.FULL_BAND)])
+    log = spice.run(folder, "frontend", text,
+                    expect=["response_lines.txt", "response_sweep.txt", "noise_density.txt", "noise_density_full.txt"])
     cm = frontend.figure(log, "ctle_cm")
     text = spice.deck(f"la noise, inputs at {cm:.4f} v", "bench/la_noise.spice",
-                      params=[("cm", cm)], csparams=[("fband", rate)])
-    spice.run(folder, "la", text, expect=["la_noise_density.txt"])
-    return frontend.load(rate, folder / "response_lines.txt", folder / "noise_density.txt", folder / "la_noise_density.txt")
+                      params=[("cm", cm)], csparams=[("fband", rate), ("ffull", frontend.FULL_BAND)])
+    spice.run(folder, "la", text, expect=["la_noise_density.txt", "la_noise_density_full.txt"])
+    return frontend.load(rate, folder / "response_lines.txt", folder / "noise_density.txt", folder / "la_noise_density.txt",
+                         folder / "noise_density_full.txt", folder / "la_noise_density_full.txt")
 
 
 def solve(folder, rate, setting, start):
@@ -62,10 +65,20 @@ def main():
             front, result = solve(folder / tag, rate, setting, start)
             write_ber(folder / tag / "ber.txt", front, result)
             suffix = "" if tag == "2g5" else f"_{tag}"
+            _, ctle_density = frontend.density(folder / tag / "noise_density.txt", frontend.CTLE_NOISE_COLUMNS, rate)
             lines += [f"sens{suffix}_uapp = {result['sens_a'] * 1e6:.3f}",
+                      f"sens_window{suffix}_uapp = {result['sens_window_a'] * 1e6:.3f}",
+                      f"window_worst_ui_{tag} = {result['window_ui']:.4f}",
+                      f"sens_no_offset{suffix}_uapp = {result['sens_no_offset_a'] * 1e6:.3f}",
+                      f"offset_share_pct_{tag} = {(1 - result['sens_no_offset_a'] / result['sens_a']) * 100:.2f}",
                       f"zt_kohm_{tag} = {result['zt_ohm'] / 1e3:.4f}",
                       f"sigma_mv_{tag} = {result['sigma_v'] * 1e3:.4f}",
+                      f"sigma_full_mv_{tag} = {front.sigma_full * 1e3:.4f}",
+                      f"ctle_noise_mv_{tag} = {front.ctle_noise * 1e3:.4f}",
+                      f"ctle_noise_full_mv_{tag} = {front.ctle_noise_full * 1e3:.4f}",
+                      f"ctle_density_nv_{tag} = {ctle_density[-1] * 1e9:.3f}",
                       f"la_noise_mv_{tag} = {front.la_noise * 1e3:.4f}",
+                      f"la_noise_full_mv_{tag} = {front.la_noise_full * 1e3:.4f}",
                       f"offset_mv_{tag} = {result['offset_v'] * 1e3:.4f}",
                       f"main_cursor_kohm_{tag} = {result['main_v_per_a'] / 1e3:.4f}",
                       f"isi_kohm_{tag} = {result['isi_v_per_a'] / 1e3:.4f}",
