@@ -1,0 +1,13 @@
+[[spec]]
+name = "gain"
+figure = "ac.gain_db"
+min = 40
+unit = "dB"
+
+[[spec]]
+name = "settle"
+figure = "bias_startup.settle_us"
+max = 5
+unit = "us"
+corners = ["tt"]
+reason = "a made-up row for the table's test"
