@@ -12,7 +12,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 stimuli := $(STIM)/prbs7_2g5.spice $(STIM)/prbs7_1g25.spice $(STIM)/prbs7_3g2.spice
 layouts := $(GDS)/tia_core.gds $(GDS)/ota_pair.gds
 
-.PHONY: all venv test eye layout layout-plots model-runs eye-runs model-plots eye-plots plots table crossed op-grid signoff clean
+.PHONY: all venv test eye sim layout layout-plots model-runs eye-runs model-plots eye-plots plots table crossed op-grid signoff clean
 
 all: $(stimuli) layout
 
@@ -43,6 +43,11 @@ test: all
 
 eye: all
 	signoff sim signoff/viello.toml eye_2g5 --corner tt
+
+# one bench at one corner: make sim BENCH=sensitivity CORNER=tt
+sim: all
+	@test -n "$(BENCH)" && test -n "$(CORNER)" || { echo "error: make sim BENCH=NAME CORNER=NAME" >&2; exit 1; }
+	signoff sim signoff/viello.toml $(BENCH) --corner $(CORNER)
 
 # pictures of the drawn cells for the datasheet
 layout-plots: doc/tia_core_layout.png doc/ota_pair_layout.png

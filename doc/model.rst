@@ -10,8 +10,15 @@ Sensitivity
 
 The sensitivity is the smallest peak-to-peak photocurrent ``A`` of PRBS7 light at 10 dB extinction
 (zeros at ``A/9``), with linear edges of 0.3 UI, at which the eye at the last CTLE stage stays open
-at a BER of 1e-12, that is at ``Q = 7.03``, at the best sampling instant. The offset is the
-specification's residual of 2 uA and the noise is the chain's own.
+at a BER of 1e-12, that is at ``Q = 7.03``, at the best sampling instant. The noise is the chain's
+own. The offset is the specification's residual of 2 uA at the input, the same at every corner: it
+is not the corner's own offset, which the offset row judges on transistors.
+
+A sampler sits where its clock puts it, not at the best instant. The window sensitivity is the
+worst of the sensitivities at the instants within 0.1 UI of the best one. The model also gives the
+sensitivity without the offset term, so that the offset's share can be read. The ``sensitivity``
+command prints them as ``sens_uapp``, ``sens_window_uapp`` and ``sens_no_offset_uapp`` for
+2.5 Gb/s, and ``sens_1g25_uapp``, ``sens_window_1g25_uapp`` and ``sens_no_offset_1g25_uapp``.
 
 Equations
 ---------
@@ -34,7 +41,7 @@ and the single-bit response, one bit in every period, is::
     p(t) = sum_k 2 Re[ P(f_k) H(f_k) exp(j 2 pi f_k t) ] / (N T)
 
 The line at zero frequency is left out, because the cancellation loop holds the mean differential
-output at zero. Sampled at a delay ``t_s`` after the start of a bit (searched over four UI, 64
+output at zero. Sampled at a delay ``t_s`` after the start of a bit (searched over four UI, 80
 points a UI), the cursors are ``h_m = p(t_s + m T)`` and the level of bit ``n`` is::
 
     v_n = A sum_m h_m b_(n-m)
@@ -60,9 +67,25 @@ the mean over the pattern::
 
     BER(A, t_s) = (1/N) sum_n Q((s_n v_n - v_os) / sigma),  Q(x) = erfc(x / sqrt 2) / 2
 
-with ``s_n = +1`` for a one and ``-1`` for a zero. The sensitivity is the least ``A`` with
-``BER(A, t_s) = Q(7.03)`` over ``t_s``. With no ISI and no offset the levels are ``+-A Zt / 2``
-and the sensitivity is ``2 Q sigma / Zt``; the offset adds ``2 v_os / Zt``.
+with ``s_n = +1`` for a one and ``-1`` for a zero. With ``A(t_s)`` the least ``A`` at which
+``BER(A, t_s) = Q(7.03)``, the sensitivity is the least ``A(t_s)`` over ``t_s``, at ``t_b``, and
+the window sensitivity the greatest ``A(t_s)`` for ``|t_s - t_b| <= 0.1 T`` (eight points each
+side). With no ISI the levels are ``+-A Zt / 2`` and the sensitivity is ``2 Q sigma / Zt``; the
+offset adds ``2 v_os / Zt``, which is 4 uA whatever ``Zt``.
+
+Noise band
+----------
+
+The band ends on the bit rate, as in the noise rows, and the chain's noise does not end there: at
+the top of the band the density at the last CTLE stage is still 13.5 to 22.5 nV/rtHz (2.5 GHz,
+2.5 Gb/s setting) and 15.2 to 26.2 nV/rtHz (1.25 GHz, 1.25 Gb/s setting). Integrated from 10 MHz
+to 20 GHz, the CTLE's rms is 17 to 27% higher at 2.5 Gb/s and 33 to 54% higher at 1.25 Gb/s. The
+band to the bit rate rests on the LA and the sampler filtering the noise above it; the model holds
+neither filter, so the band is an assumption and the full band an upper bound. The
+``sensitivity`` command prints both: ``ctle_noise_mv_2g5`` and ``sigma_mv_2g5`` over the band,
+``ctle_noise_full_mv_2g5`` and ``sigma_full_mv_2g5`` to 20 GHz, and the same for ``1g25``. The
+LA's part of ``sigma_full_mv``, 0.63 to 1.05 mV, is input-referred noise above the LA's own bandwidth, where its gain falls, and
+overstates what reaches the sampler.
 
 Block runs
 ----------
@@ -76,10 +99,11 @@ eye is closed. For each rate setting:
 * ``bench/frontend_small_signal.spice``: the receiver with the photodiode and the sampler load at
   a mean photocurrent, closed loop. An AC run on the lines ``f_k`` records the photocurrent, the
   TIA's output and the last CTLE stage; a second AC run from 1 MHz to 20 GHz records the same for
-  the datasheet; a ``.noise`` run records ``S_ctle``. The CTLE's output common mode is printed for
-  the next run.
+  the datasheet; a ``.noise`` run records ``S_ctle``, and a second one to 20 GHz the same over the
+  full band. The light is set by ``imean``, the mean photocurrent in amperes. The CTLE's output
+  common mode is printed for the next run.
 * ``bench/la_noise.spice``: the LA alone with its bias, its inputs at that common mode, loaded by
-  the sampler; a ``.noise`` run records ``S_la``.
+  the sampler; a ``.noise`` run records ``S_la``, and a second one to 20 GHz the full band.
 
 The runs sit at the mean photocurrent of the input at the sensitivity: the first at the binding
 input's mean (48.9 uA at 2.5 Gb/s, 24.4 uA at 1.25 Gb/s), each next one at the mean of the figure
@@ -100,59 +124,116 @@ What the model leaves out
 * The photocurrent's shot noise. The bench photodiode carries none, as in the noise rows. At the
   sensitivity's mean of about 10 uA it would be ``sqrt(2 q I R)`` = 0.09 uA rms at 2.5 Gb/s,
   about 1% of the chain's noise power.
-* Mismatch. The offset term is the specification's 2 uA, not a drawn sample; the offset row
-  judges the mismatch on transistors.
+* Mismatch. The offset term is the specification's 2 uA, not a drawn sample nor the corner's own
+  offset; the offset row judges the mismatch on transistors.
 * Large-signal effects: the CTLE's compression and the loop's response to the data. The model is
   linear at its operating point; ``model_check`` measures what this costs at 80 uApp.
-* Timing: the model's eye is vertical only. The eye width and jitter are judged on the transistors.
+* Timing: the model's eye is vertical only, and its only timing is the window of 0.1 UI. The eye
+  width and jitter are judged on the transistors.
 * Noise under 10 MHz and patterns longer than PRBS7. The band starts at 10 MHz as the noise rows
   do, and the pattern's lowest line is ``R / 127``.
 
 Figures
 -------
 
-From the ``sensitivity`` (all four corners) and ``model_check`` (tt) benches of one ``signoff run
-signoff/viello.toml`` on the sources of this version, extracted core:
+From ``signoff sim signoff/viello.toml sensitivity --corner C``, run at each corner one at a time, on
+commit 6817450, extracted core:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Sensitivity, 2.5 Gb/s
-     - Sensitivity, 1.25 Gb/s
-     - sigma, 2.5 Gb/s
+     - 2.5 Gb/s
+     - within 0.1 UI
+     - without offset
+     - 1.25 Gb/s
+     - within 0.1 UI
+     - without offset
+   * - tt
+     - 15.883 uApp
+     - 18.328 uApp
+     - 11.571 uApp
+     - 7.739 uApp
+     - 8.258 uApp
+     - 3.621 uApp
+   * - ss_cold
+     - 15.221 uApp
+     - 17.655 uApp
+     - 10.805 uApp
+     - 7.598 uApp
+     - 8.255 uApp
+     - 3.430 uApp
+   * - ss_hot
+     - 16.138 uApp
+     - 19.473 uApp
+     - 11.521 uApp
+     - 7.894 uApp
+     - 8.746 uApp
+     - 3.506 uApp
+   * - ff_cold
+     - 17.113 uApp
+     - 17.431 uApp
+     - 12.548 uApp
+     - 8.118 uApp
+     - 8.602 uApp
+     - 3.801 uApp
+
+At 2.5 Gb/s the worst instant in the window lies 0.1 UI early at tt, ss_cold and ss_hot and
+0.1 UI late at ff_cold; at 1.25 Gb/s it lies early at tt and ss_cold and late at ss_hot and
+ff_cold. The offset term adds 4.3 to 4.6 uApp, 27 to 29%
+of the sensitivity, at 2.5 Gb/s, and 4.1 to 4.4 uApp, 53 to 56%, at 1.25 Gb/s; the flat chain's
+4 uA would be 23 to 26% and 49 to 53%. With the ISI, the offset costs more than on a flat chain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sigma
+     - sigma, to 20 GHz
+     - CTLE, band
+     - CTLE, to 20 GHz
+     - CTLE at 2.5 GHz
      - Zt at 158 MHz
      - v_os
      - Eye over main cursor
    * - tt
-     - 15.88 uApp
-     - 7.74 uApp
      - 1.370 mV
+     - 1.831 mV
+     - 1.359 mV
+     - 1.637 mV
+     - 22.5 nV/rtHz
      - 1.747 kOhm
      - 3.49 mV
-     - 0.919
+     - 0.914
    * - ss_cold
-     - 15.21 uApp
-     - 7.60 uApp
      - 0.914 mV
+     - 1.495 mV
+     - 0.893 mV
+     - 1.066 mV
+     - 13.5 nV/rtHz
      - 1.279 kOhm
      - 2.56 mV
-     - 0.920
+     - 0.925
    * - ss_hot
-     - 16.14 uApp
-     - 7.90 uApp
      - 1.510 mV
+     - 2.038 mV
+     - 1.496 mV
+     - 1.755 mV
+     - 22.1 nV/rtHz
      - 2.065 kOhm
      - 4.13 mV
      - 0.855
    * - ff_cold
-     - 17.11 uApp
-     - 8.12 uApp
      - 1.111 mV
+     - 1.531 mV
+     - 1.102 mV
+     - 1.396 mV
+     - 21.2 nV/rtHz
      - 1.376 kOhm
      - 2.75 mV
-     - 0.880
+     - 0.878
 
-The columns after the two sensitivities are for 2.5 Gb/s. The LA adds 0.10 to 0.20 mV rms to
-``sigma``, 1.6 to 5.3% of its power. At tt the model's eye at the last CTLE stage for 80 uApp is
-128.4 mV and the transistors' 127.5 mV, 0.68% apart.
+This table is for 2.5 Gb/s. At tt the CTLE's rms grows by 20.5% over the full band (1.359 to
+1.637 mV). The LA adds 0.10 to 0.20 mV rms to ``sigma`` at either rate, 1.6 to 5.3% of its power.
+From ``signoff sim signoff/viello.toml model_check --corner tt`` on the same commit, the model's eye
+at the last CTLE stage for 80 uApp at tt is 128.4 mV and the transistors' 127.5 mV, 0.68% apart.

@@ -70,6 +70,10 @@ offset loop at one crossed corner; their figures come from the same run:
 | la_replica_stability, LA swing-replica loop's phase margin | at least 60 deg | 79.26 deg | ff_cold, balanced input | schematic (LA and bias alone) |
 | oc_loop_stability_ss_cold_hv, offset loop at ss_cold raised to 1.32 V | at least 60 deg | 71.14 deg | dark, 2.5 Gb/s | extracted core |
 
+The row `sensitivity_window` holds the model's 2.5 Gb/s sensitivity at the worst sampling instant
+within 0.1 UI of the best one to at most 22.5 uApp. It was added after that run; its worst figure,
+19.47 uApp at ss_hot, is from the sensitivity bench run alone at each corner (`doc/model.rst`).
+
 The drawn cells have one row of the project's own each, made by `signoff run` on their
 configurations at every corner:
 
@@ -107,6 +111,7 @@ Python step in it, so a fresh clone needs nothing else:
 make         # stimuli and the layouts of the drawn cells, into build/
 make test    # tests of the stimulus, measurement and model code, and of the photodiode model
 make eye     # the 2.5 Gb/s eye at tt
+make sim BENCH=NAME CORNER=NAME  # one bench at one corner, for example BENCH=sensitivity CORNER=tt
 make plots   # the datasheet's curves, from their runs at the four corners
 make table   # the datasheet's table of every row, from the last signoff run of signoff/viello.toml
 make crossed # each block's shortest bench at the crossed corners, outside CI
@@ -114,8 +119,7 @@ make op-grid # the closed loop's operating point over corners, supplies and phot
 ```
 
 `make signoff` runs the whole sign-off, every configuration in `signoff/`, and `.ci/run` does
-everything that CI does. One bench at one corner runs with
-`signoff sim signoff/viello.toml BENCH --corner CORNER`.
+everything that CI does.
 
 ## Files
 
