@@ -13,7 +13,7 @@ stimuli := $(STIM)/prbs7_2g5.spice $(STIM)/prbs7_1g25.spice $(STIM)/prbs7_3g2.sp
 	$(STIM)/prbs7_2g5_overload.spice $(STIM)/prbs7_1g25_overload.spice
 layouts := $(GDS)/tia_core.gds $(GDS)/ota_pair.gds
 
-.PHONY: all venv test eye layout layout-plots model-runs eye-runs model-plots eye-plots plots table crossed op-grid dark-margin signoff clean
+.PHONY: all venv test eye sim layout layout-plots model-runs eye-runs model-plots eye-plots plots table crossed op-grid dark-margin signoff clean
 
 all: $(stimuli) layout
 
@@ -51,6 +51,11 @@ test: all
 
 eye: all
 	signoff sim signoff/viello.toml eye_2g5 --corner tt
+
+# one bench at one corner: make sim BENCH=sensitivity CORNER=tt
+sim: all
+	@test -n "$(BENCH)" && test -n "$(CORNER)" || { echo "error: make sim BENCH=NAME CORNER=NAME" >&2; exit 1; }
+	signoff sim signoff/viello.toml $(BENCH) --corner $(CORNER)
 
 # pictures of the drawn cells for the datasheet
 layout-plots: doc/tia_core_layout.png doc/ota_pair_layout.png
