@@ -23,7 +23,7 @@ def main():
         rate, ipp = stimulus["rate"], stimulus["ipp"]
         front = block_runs(folder / "model", rate, 1, stimulus["imean"])
         model_eye = frontend.analyse(front)["eye_v_per_a"] * ipp
-        text = spice.deck("receiver at 2.5 gb/s, 80 uapp prbs7 light, last ctle stage", "bench/ctle_eye.spice")
+        text = spice.deck("receiver at 2.5 Gb/s, 80 uApp PRBS7 light, last CTLE stage", "bench/ctle_eye.spice")
         spice.run(folder / "transistors", "tran", text, expect=["ctle_eye.txt"])
         data = read(folder / "transistors" / "ctle_eye.txt", ["time", "vdiff"])
         transistor_eye = eye.measure(data[:, 0], data[:, 1], stimulus)["eye_height_mv"] * 1e-3

@@ -19,15 +19,15 @@ AGREE = 0.02
 def block_runs(folder, rate, setting, current):
     """The front end's AC and noise runs and the LA's noise run, at one photocurrent; the FrontEnd they make."""
     f1, count = frontend.lines(rate)
-    text = spice.deck(f"front end, {rate / 1e9:g} gb/s setting, {current * 1e6:.3f} ua mean",
+    text = spice.deck(f"front end, {rate / 1e9:g} Gb/s setting, {current * 1e6:.3f} uA mean",
                       "bench/frontend_small_signal.spice",
-                      params=[("imean", current), ("setting", setting)],
+                      params=[("imean", current), ("rate", setting)],
                       csparams=[("f1", f1), ("lines", count), ("fstop", f1 * count), ("fband", rate),
                                 ("ffull", frontend.FULL_BAND)])
     log = spice.run(folder, "frontend", text,
                     expect=["response_lines.txt", "response_sweep.txt", "noise_density.txt", "noise_density_full.txt"])
     cm = frontend.figure(log, "ctle_cm")
-    text = spice.deck(f"la noise, inputs at {cm:.4f} v", "bench/la_noise.spice",
+    text = spice.deck(f"LA noise, inputs at {cm:.4f} V", "bench/la_noise.spice",
                       params=[("cm", cm)], csparams=[("fband", rate), ("ffull", frontend.FULL_BAND)])
     spice.run(folder, "la", text, expect=["la_noise_density.txt", "la_noise_density_full.txt"])
     return frontend.load(rate, folder / "response_lines.txt", folder / "noise_density.txt", folder / "la_noise_density.txt",
@@ -41,7 +41,7 @@ def solve(folder, rate, setting, start):
     for _ in range(PASSES):
         front = block_runs(folder, rate, setting, current)
         result = frontend.analyse(front)
-        print(f"{rate / 1e9:g} gb/s at {current * 1e6:.2f} ua mean: {result['sens_a'] * 1e6:.3f} uapp", file=sys.stderr)
+        print(f"{rate / 1e9:g} Gb/s at {current * 1e6:.2f} uA mean: {result['sens_a'] * 1e6:.3f} uApp", file=sys.stderr)
         if previous is not None and abs(result["sens_a"] - previous) <= AGREE * previous:
             return front, result
         previous = result["sens_a"]

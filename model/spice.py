@@ -22,11 +22,22 @@ def environment():
     return header, netlist, folder
 
 
+def expand(path, seen=()):
+    """A file's text with each include of a path under the project's root replaced by that file's own, as signoff does."""
+    path = Path(ROOT, path)
+    if path in seen:
+        raise RecordError(f"{path} includes itself")
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error.strerror}") from None
+    return re.sub(r"(?m)^\.include\s+(?!/)(\S+)[^\n]*$", lambda m: expand(m.group(1), (*seen, path)).rstrip("\n"), text)
+
+
 def deck(title, body, params=(), csparams=()):
-    """A deck: the title, the corner's models and cells, the parameters, then the body with its includes made absolute."""
+    """A deck: the title, the corner's models and cells, the parameters, then the body with its includes inlined."""
     header, netlist, _ = environment()
-    text = Path(ROOT, body).read_text()
-    text = re.sub(r"(?m)^\.include\s+(?!/)(\S+)", lambda m: f".include {ROOT / m.group(1)}", text)
+    text = expand(body)
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += [f".param {name}={value:.9g}" for name, value in params]
     lines += [f".csparam {name}={value:.9g}" for name, value in csparams]

@@ -438,3 +438,24 @@ def test_command_outside_signoff_prints_no_figure(command):
     result = subprocess.run([sys.executable, "-m", command], cwd=ROOT, env=env, capture_output=True, text=True)
     assert result.returncode != 0
     assert "=" not in result.stdout
+
+
+def test_deck_inlines_nested_includes(tmp_path, monkeypatch):
+    for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]:
+        monkeypatch.setenv(name, str(tmp_path / name.lower()))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    text = spice.deck("title", "bench/frontend_small_signal.spice", params=[("imean", 1e-5)])
+    assert ".include bench/" not in text and ".include design/" not in text
+    assert ".subckt viello_chain" in text and ".subckt photodiode" in text
+    assert text.splitlines()[:4] == ["title", f".include {tmp_path / 'signoff_header'}",
+                                     f".include {tmp_path / 'signoff_netlist'}", ".param imean=1e-05"]
+
+
+def test_deck_with_a_missing_include_fails(tmp_path, monkeypatch):
+    for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]:
+        monkeypatch.setenv(name, str(tmp_path / name.lower()))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    body = tmp_path / "body.spice"
+    body.write_text(".include tests/cases/no_such_file.spice\n")
+    with pytest.raises(RecordError, match="cannot read"):
+        spice.deck("title", body)
