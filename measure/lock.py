@@ -4,8 +4,6 @@ import argparse
 import os
 import sys
 
-import numpy as np
-
 from measure import runlog
 from measure.band import time_to_stay
 from measure.record import RecordError, fail, read
@@ -35,25 +33,6 @@ def lock_time(time, diff, final, rf, step):
     return seconds, None
 
 
-def figures(path, names):
-    """The named 'name = number' lines of a run's log, one each."""
-    try:
-        with open(path) as handle:
-            lines = [line.split("=", 1) for line in handle if "=" in line]
-    except OSError as error:
-        raise RecordError(f"cannot read {path}: {error.strerror}") from None
-    found = {}
-    for name in names:
-        values = [value.strip() for key, value in lines if key.strip() == name]
-        if len(values) != 1:
-            raise RecordError(f"{path} holds {len(values)} lines {name}, expected one")
-        try:
-            found[name] = float(values[0])
-        except ValueError:
-            raise RecordError(f"{path}: {name} = {values[0]!r} is not a number") from None
-    return found
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", nargs="?", help="wrdata record with columns time and tia_diff (default: lock.txt in $SIGNOFF_DIR)")
@@ -62,7 +41,7 @@ def main(argv=None):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         record = runlog.record_path(args.record, "lock.txt")
-        found = figures(args.log or os.path.join(folder, "run.log"), ["final_v", "rf_ohm", "step_s"])
+        found = runlog.figures(args.log or os.path.join(folder, "run.log"), ["final_v", "rf_ohm", "step_s"])
         data = read(record, ["time", "tia_diff"])
         seconds, reason = lock_time(data[:, 0], data[:, 1], found["final_v"], found["rf_ohm"], found["step_s"])
     except RecordError as error:

@@ -7,11 +7,12 @@ op_tia_ua, op_ctle_ua, op_ota_ua and op_la_ua. Currents are compared by magnitud
 
 import argparse
 import os
-import re
 import sys
 
 import numpy as np
 
+from measure import runlog
+from measure.band import time_to_stay
 from measure.record import RecordError, fail, read
 
 OUTPUTS = ["tia", "ctle", "ota", "la"]
@@ -21,7 +22,6 @@ BAND = 0.02
 TAIL = 0.1
 # how far that tail may move, as a share of the band
 STILL = 0.25
-_FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 def settle_time(time, current, ramp_end, final, band=BAND):
@@ -52,41 +52,7 @@ def settle_time(time, current, ramp_end, final, band=BAND):
     if abs(current[-1] - final) > width:
         return after, (f"the bias never reached its operating point: it ends at {current[-1] * 1e6:.4g} uA, "
                        f"against {final * 1e6:.4g} uA from the op")
-    outside = np.nonzero(np.abs(current - final) > width)[0]
-    if len(outside) == 0:
-        return 0.0, None
-    last = outside[-1]
-    # where the last excursion re-enters the band, interpolated
-    limit = final + np.sign(current[last] - final) * width
-    t0, t1, i0, i1 = time[last], time[last + 1], current[last], current[last + 1]
-    entry = t0 + (limit - i0) * (t1 - t0) / (i1 - i0) if i1 != i0 else t1
-    return max(0.0, entry - ramp_end), None
-
-
-def log_figures(path, names):
-    """The 'name = number' lines of a run's log, one of each name; refuses a transient operating point."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise RecordError(f"cannot read {path}: {error.strerror}") from None
-    if "Transient op" in text:
-        raise RecordError(f"{path}: the operating point failed and ngspice fell back to a transient one")
-    found = {}
-    for match in filter(None, map(_FIGURE.match, text.splitlines())):
-        found.setdefault(match.group(1), []).append(match.group(2))
-    values = {}
-    for name in names:
-        lines = found.get(name, [])
-        if len(lines) != 1:
-            raise RecordError(f"{path} holds {len(lines)} lines '{name} = number', expected one")
-        try:
-            values[name] = float(lines[0])
-        except ValueError:
-            raise RecordError(f"{path}: {name} = {lines[0]} is not a number") from None
-        if not np.isfinite(values[name]):
-            raise RecordError(f"{path}: {name} = {lines[0]} is not finite")
-    return values
+    return time_to_stay(time, current, final, width, ramp_end), None
 
 
 def measure(data, ramp_end, operating):
@@ -107,7 +73,7 @@ def main(argv=None):
     log = args.log or os.path.join(folder, "run.log")
     try:
         names = [f"op_{name}_ua" for name in OUTPUTS] + ([] if args.ramp_end is not None else ["ramp_end_s"])
-        figures = log_figures(log, names)
+        figures = runlog.figures(log, names)
         ramp_end = args.ramp_end if args.ramp_end is not None else figures["ramp_end_s"]
         operating = {name: figures[f"op_{name}_ua"] * 1e-6 for name in OUTPUTS}
         results = measure(read(record, COLUMNS), ramp_end, operating)
