@@ -440,10 +440,16 @@ def test_command_outside_signoff_prints_no_figure(command):
     assert "=" not in result.stdout
 
 
-def test_deck_inlines_nested_includes(tmp_path, monkeypatch):
+@pytest.fixture
+def signoff_env(tmp_path, monkeypatch):
     for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]:
         monkeypatch.setenv(name, str(tmp_path / name.lower()))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+def test_deck_inlines_nested_includes(signoff_env):
+    tmp_path = signoff_env
     text = spice.deck("title", "bench/frontend_small_signal.spice", params=[("imean", 1e-5)])
     assert ".include bench/" not in text and ".include design/" not in text
     assert ".subckt viello_chain" in text and ".subckt photodiode" in text
@@ -451,11 +457,8 @@ def test_deck_inlines_nested_includes(tmp_path, monkeypatch):
                                      f".include {tmp_path / 'signoff_netlist'}", ".param imean=1e-05"]
 
 
-def test_deck_with_a_missing_include_fails(tmp_path, monkeypatch):
-    for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]:
-        monkeypatch.setenv(name, str(tmp_path / name.lower()))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    body = tmp_path / "body.spice"
+def test_deck_with_a_missing_include_fails(signoff_env):
+    body = signoff_env / "body.spice"
     body.write_text(".include tests/cases/no_such_file.spice\n")
     with pytest.raises(RecordError, match="cannot read"):
         spice.deck("title", body)
