@@ -40,7 +40,7 @@ let ctle_re = real(v(xdut.xpath.ctle_outp) - v(xdut.xpath.ctle_outn))
 let ctle_im = imag(v(xdut.xpath.ctle_outp) - v(xdut.xpath.ctle_outn))
 wrdata response_sweep.txt ipd_re ipd_im tia_re tia_im ctle_re ctle_im
 
-* output noise density at the last ctle stage over the band, 10 mhz to the bit rate, which the model integrates
+* output noise density at the last CTLE stage over the band, 10 MHz to the bit rate, which the model integrates
 noise v(xdut.xpath.ctle_outp, xdut.xpath.ctle_outn) vlight lin 1000 10e6 $&fband
 setplot previous
 wrdata noise_density.txt onoise_spectrum

@@ -1,4 +1,4 @@
-la_loop: loop gain of the la's swing replica, broken for ac between its amplifier and the replica gate
+la_loop: loop gain of the LA's swing replica, broken for AC between its amplifier and the replica gate
 .include bench/sampler_load.spice
 
 vdd vdd 0 {vdd}

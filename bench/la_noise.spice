@@ -1,4 +1,4 @@
-* the limiting amplifier alone, its inputs at the ctle's output common mode, loaded by the sampler
+* the limiting amplifier alone, its inputs at the CTLE's output common mode, loaded by the sampler
 * the sensitivity command writes the title, $SIGNOFF_HEADER, $SIGNOFF_NETLIST and the parameters
 *   cm (the ctle's output common mode from the front-end run) and the .csparam lines fband and ffull above it
 .include bench/sampler_load.spice

@@ -1,4 +1,4 @@
-ota_pair_offset: input-referred offset of the cancellation ota's input pair, under mismatch
+ota_pair_offset: input-referred offset of the cancellation OTA's input pair, under mismatch
 .include design/bias.spice
 .include design/offset_loop.spice
 

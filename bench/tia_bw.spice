@@ -1,4 +1,4 @@
-tia_bw: main tia in the whole chain with the photodiode, the ctle loaded by the la, 2.5 gb/s setting
+tia_bw: main TIA in the whole chain with the photodiode, the CTLE loaded by the LA, 2.5 Gb/s setting
 * the configuration lists tia_core alone, so the other leaves come in as schematics
 .include bench/chain.spice
 .include design/ctle.spice
@@ -7,7 +7,7 @@ tia_bw: main tia in the whole chain with the photodiode, the ctle loaded by the 
 .include design/ota_pair.spice
 .param rate = 1
 
-* mean photocurrent of the 80 uapp input
+* mean photocurrent of the 80 uApp input
 .param imean = 48.89u
 vdd vdd 0 {vdd}
 vpd vpd 0 {vdd}
