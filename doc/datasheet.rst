@@ -42,8 +42,9 @@ Operation
 the TIA's feedback, so the feedback falls from 2.4 kOhm to about 1.2 kOhm, and leaves the CTLE at
 its 2.5 Gb/s boost. Low (1.25 Gb/s) keeps the 2.4 kOhm feedback, adds degeneration capacitance to
 the first CTLE stage, which moves its zero from about 0.95 to 0.43 GHz, and adds load capacitance to
-the third, which puts a pole near 1.25 GHz. The offset loop senses the LA output and sinks the mean
-photocurrent at the TIA input from dark to 150 uA mean, which is about 250 uApp at 10 dB
+the third, which puts a pole near 1.25 GHz. In either setting the idle switch nodes are held: the
+2.5 Gb/s setting shorts the idle capacitors. The offset loop senses the LA output and sinks the
+mean photocurrent at the TIA input from dark to 150 uA mean, which is about 250 uApp at 10 dB
 extinction, and removes the chain's offsets with it. Light makes ``outp - outn`` positive.
 
 .. list-table::
@@ -55,37 +56,54 @@ extinction, and removes the chain's offsets with it. Light makes ``outp - outn``
    * - Binding input, PRBS7 at 10 dB extinction
      - 80 uApp, mean 48.9 uA
      - 40 uApp, mean 24.4 uA
-   * - Sensitivity at BER 1e-12, model, worst corner
-     - 17.11 uApp (ff_cold); limit 80 uApp
-     - 8.12 uApp (ff_cold)
-   * - Eye at the sampler input, tt
-     - 502 mV, 0.92 UI
-     - 516 mV, 0.98 UI
-   * - Eye at the sampler input, worst corner
-     - 378 mV (ss_cold), 0.85 UI (ss_hot)
-     - 400 mV (ss_cold), 0.93 UI (ss_hot)
+   * - Overload, PRBS7 at 10 dB extinction
+     - 250 uApp, mean 153 uA
+     - 250 uApp, mean 153 uA
+   * - Sensitivity at BER 1e-12, model, tt / worst corner
+     - see the rows ``sensitivity_*``
+     - 7.74 / 8.11 uApp (ff_cold)
    * - Midband transimpedance to the last CTLE stage, tt
-     - 1.74 kOhm at 158 MHz
+     - 1.69 kOhm at 158 MHz
      - 3.51 kOhm at 112 MHz
-   * - Input-referred noise, tt / worst
-     - 0.79 / 0.81 uA rms (ff_cold), 10 MHz to 2.5 GHz
-     - 0.26 / 0.26 uA rms (ff_cold), 10 MHz to 1.25 GHz
-   * - Offset after cancellation, mean and 3 sigma of 30 samples, worst corner
-     - -0.62 to 0.58 uA (ss_cold)
-     - -0.31 to 0.28 uA (ss_cold)
    * - Offset loop unity gain, dark to 150 uA mean, every corner
-     - 7.0 to 83 kHz, margin 69.8 deg or more
-     - 11.9 to 168 kHz, margin 70.8 deg or more
-   * - Supply power, tt
-     - 9.6 mW
-     - 9.6 mW
+     - 12.5 to 152 kHz, margin 69.2 deg or more
+     - 22.0 to 313 kHz, margin 67.3 deg or more
+   * - Supply power, ss_cold / ff_cold (tt: the row ``power_2g5``)
+     - 5.2 / 12.0 mW
+     - not measured
 
-Every figure in this table was printed by one ``signoff run signoff/viello.toml``, which runs each
-bench at the four corners: the eyes and the power by ``eye_2g5`` and ``eye_1g25``, the
-transimpedance and noise by ``noise_2g5`` and ``noise_1g25``, the offset by ``offset`` with 30
-mismatch samples at each corner, the unity-gain frequencies and margins by ``oc_loop``, and the
-sensitivity by ``sensitivity``. The supply power is 5.2 mW at ss_cold and 12.0 mW at ff_cold,
-averaged over the PRBS7 transient without the sampler load.
+The eyes, noise, offset, power, stability, start-up, acquisition and overload rows are in the table
+of the section Specification, which also names the run. The figures above are from the same run:
+the transimpedance from ``noise_2g5`` and ``noise_1g25``, the unity-gain frequencies and margins
+from ``oc_loop``, the 1.25 Gb/s sensitivity from ``sensitivity``, and the power, averaged over the
+PRBS7 transient without the sampler load, from ``eye_2g5``.
+
+Acquisition
+-----------
+
+The offset loop finds its operating point by itself. After power-up, or when the mean light steps,
+the TIA's whole mean current flows in its feedback until the loop has moved vcan, so the LA rails,
+and the OTA's first stage slews vcan at its tail current over the 8 pF Miller capacitor (6 mV/us at
+ss_cold). The loop then settles at its unity-gain frequency, lowest in the dark. The ``acquire``
+bench runs the chain with DC light through four cases: the supply ramped from 0 in 1 us with the
+light at the 80 uApp input's mean; from the dark to 48.9 uA in the 2.5 Gb/s setting and to 150 uA
+in the 1.25 Gb/s setting; and from 150 uA to the dark in both settings. It prints the time from the
+step, or the end of the ramp, until the TIA's output difference stays within the feedback
+resistance times 2 uA of its final value, which leaves a residual current inside the
+specification's offset limit. The final value is the closed loop's operating point at the final
+light, and the resistance is the TIA's transimpedance at 10 MHz from the same run. The rows
+``acquire_*`` hold each case to 200 us at every corner. Power-up is the slowest case, at ss_cold,
+because the mirror's doublet capacitor to vdd lifts the mirror's gate with the supply and the pair
+must pull it back.
+
+Overload
+--------
+
+The chain receives 250 uApp of PRBS7 light (27.8 to 277.8 uA, a mean of 153 uA) at both rates with
+its closed-loop operating point solved; a run whose operating point is lost is refused. The rows
+``overload_2g5_*`` and ``overload_1g25_*`` hold it to no bit error and the specification's eye of
+200 mV and 0.6 UI at every corner. The 1.25 Gb/s setting, with 600 mVpp across the TIA's 2.4 kOhm,
+is the narrower: its eye is narrowest at ss_hot.
 
 Sensitivity
 -----------
@@ -93,34 +111,14 @@ Sensitivity
 The sensitivity is the smallest peak-to-peak photocurrent of PRBS7 light at 10 dB extinction at
 which the eye at the last CTLE stage stays open at a BER of 1e-12 (Q = 7.03), with the
 specification's residual offset of 2 uA and the chain's own noise from 10 MHz to the bit rate. The
-model, its equations and what it leaves out are in ``doc/model.rst``. The figures below are from
-``signoff run signoff/viello.toml``.
+model, its equations, what it leaves out and its figures at every corner, with and without the
+offset term and within a sampling window of +-0.1 UI, are in ``doc/model.rst``.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - 2.5 Gb/s
-     - 1.25 Gb/s
-   * - tt
-     - 15.88 uApp
-     - 7.74 uApp
-   * - ss_cold
-     - 15.21 uApp
-     - 7.60 uApp
-   * - ss_hot
-     - 16.14 uApp
-     - 7.90 uApp
-   * - ff_cold
-     - 17.11 uApp
-     - 8.12 uApp
-
-The design holds the 2.5 Gb/s sensitivity to a target of 19.5 uApp at every corner, a row of its
-own (``sensitivity_target``). The target is the worst corner's figure with a margin of 2.4 uApp,
-14% of it, left for the extraction of the CTLE and the LA, which are still schematics. The
-specification's limit is 80 uApp. At tt the model's vertical eye at the last CTLE stage for the
-80 uApp input is 128.4 mV and the transistors' transient eye 127.5 mV, 0.68% apart
-(``model_check``).
+The design holds the 2.5 Gb/s sensitivity to a target of 19.5 uApp at every corner
+(``sensitivity_target``), and the worst within the +-0.1 UI window to 22.5 uApp
+(``sensitivity_window``). Each target is the worst corner's figure at the time it was set with a
+margin of about 15%, left for the extraction of the CTLE and the LA, which are still schematics.
+The specification's limit is 80 uApp.
 
 Curves
 ------
@@ -176,8 +174,11 @@ corners that cross them within the specification's supply and temperature ranges
 1.08 V with bcs (ff_hot_lv) and with wcs (ff_hot_lv_wcs); ss with bcs passives at -40 C and at
 85 C, 1.08 V (ss_cold_bcs, ss_hot_bcs); ff with wcs at -40 C, 1.32 V (ff_cold_wcs); and the
 skewed devices sf and fs at -40 C, 1.08 V with wcs (sf_cold_lv, fs_cold_lv) and at 85 C, 1.32 V
-with bcs (sf_hot_hv, fs_hot_hv). Every row below holds at all ten, on the same netlists as in CI
-(the core extracted):
+with bcs (sf_hot_hv, fs_hot_hv). Every row below held at all ten, with the core extracted. These
+runs were made on commit af3cca1, before the offset loop's first stage was doubled, the TIA's
+switched branch was shortened and the CTLE's idle switch nodes were held, and were not repeated
+since, except ``tia_bandwidth``, which was run at the ten corners on the present tia_core and its
+whole-chain bench. The other figures are those of that version:
 
 .. list-table::
    :header-rows: 1
@@ -255,8 +256,8 @@ Blocks
      - Contents
    * - tia_core, tia
      - main and half-scale replica NMOS common-source stages, 800 Ohm rsil loads with PMOS bleeds,
-       2.4 kOhm rsil feedback with a switched 2.0 kOhm branch behind a transmission gate at its
-       output end, the cancellation sink and the replica's standing sink, the reference low-pass
+       2.4 kOhm rsil feedback with a switched branch behind a transmission gate at its output end,
+       the two equal at ss_cold, where the gate is most resistive, the cancellation sink and the replica's standing sink, the reference low-pass
        and the bias mirrors
    * - ctle
      - three source-degenerated NMOS pairs with rppd loads; the first is degenerated with rsil;
@@ -274,12 +275,12 @@ Blocks
 
 The LA's swing-replica loop is broken for AC between its amplifier's output and the replica's gate
 (``la_loop``, the LA alone with its bias block and the sampler load). Its loop gain is 38 to 42 dB
-at DC and crosses unity at 15 to 39 MHz with 79.3 to 85.1 deg of phase margin over the four
-corners, with the stages balanced or held at their limit by 0.3 V at the input
-(``la_replica_stability``).
+at DC and crosses unity at 15 to 39 MHz over the four corners, with the stages balanced or held at
+their limit by 0.3 V at the input; its phase margin is the row ``la_replica_stability``.
 
-The start-up of the bias settles within 0.3 us of the end of a 1 us supply ramp at every corner,
-and is settled before the end of a 1 ms ramp.
+The bias's start-up is judged on every output with the blocks that it feeds as their loads
+(``bias_startup``, the whole chain ramped with the supply), each against the corner's own settled
+current from an operating point at the full supply (about 30 uA at ss_cold, 50 uA at tt).
 
 Layout
 ------
@@ -316,10 +317,12 @@ capacitance extraction and one row on the cell alone at every corner.
        over the channels and ``inp inn`` above the gates; substrate ring
      - pair_offset: input offset on the OTA's own tail and mirror diode, 3 sigma of 30 mismatch
        samples, within 3 mV
-     - 2.18 mV (tt, ss_cold, ss_hot, ff_cold)
+     - -1.86 to 2.18 mV (mean +- 3 sigma, the same at every corner)
 
 The figures come from ``signoff run signoff/tia_core.toml`` and ``signoff run
-signoff/ota_pair.toml``. The extracted wiring adds 8.4 fF to the TIA input and 56 fF to its output,
+signoff/ota_pair.toml`` in the CI run on commit 056090b. The planted layout fault of tia_core
+(its input exit drawn beside the output without its vss shield) is caught at ss_hot alone, at
+1.078 GHz, while the other corners keep more than 1.1 GHz. The extracted wiring adds 8.4 fF to the TIA input and 56 fF to its output,
 most of the latter from the bleeds' drain strips. The input node carries the photodiode's 480 fF,
 so it is kept to one short bar across the main gates and a 0.3 um Metal4 exit to the left edge,
 1.0 um from a vss track on either side, which adds 2.9 fF. The parent carries the remaining 30 um
@@ -330,15 +333,15 @@ to vss, 6.01 fF each to the tail, 0.73 fF each to their own side's gate and 0.40
 other side's, and 0.46 fF between them. The straps of the first layout spanned only their own
 fingers and gave 6.69 fF on d1 against 3.29 fF on d2. The bench feeds the pair's tail from the
 bias block through ``ota_bias`` and holds both drains on a copy of the first stage's mirror diode,
-which sits 0.411 V (tt), 0.456 V (ss_cold), 0.425 V (ss_hot) and 0.389 V (ff_cold) under vdd, as
+which sits 0.457 V (tt), 0.488 V (ss_cold), 0.478 V (ss_hot) and 0.429 V (ff_cold) under vdd, as
 the mirror does in the closed loop. The tail carries 93.0 nA (tt), 48.5 nA (ss_cold), 90.5 nA
-(ss_hot) and 94.0 nA (ff_cold), the mean of the 30 samples; the offset's 3 sigma hardly moves with
+(ss_hot) and 94.0 nA (ff_cold); these are the means of the 30 samples; the offset's 3 sigma hardly moves with
 it, since the pair runs in weak inversion.
 
 Extraction is capacitance only. One exploratory run of the earlier ``tia_bw``, with the CTLE
 unloaded, with resistance extracted as well (``parasitics = "rc"``) gave 1.07 GHz at ss_hot, under
-the 1.1 GHz of the row. Its resistor network, which holds branches of several megaohms from Magic's resistance extraction, was not
-examined further, so that figure is neither signed off nor used.
+the 1.1 GHz of the row. Its resistor network, which holds branches of several megaohms from
+Magic's resistance extraction, was not examined further, so that figure is neither signed off nor used.
 
 .. figure:: tia_core_layout.png
 

@@ -5,7 +5,8 @@ Each failure met while the first cut of the receiver was designed, with its caus
 block runs were made in scratch decks on the kit's corner models; the chain runs are the project's
 benches through ``signoff sim``. Every row of the specification is met with tia_core and
 ota_pair extracted, in one ``signoff run signoff/viello.toml`` that ended SIGNOFF PASS, so no
-attempt at a missed limit is counted.
+attempt at a missed limit is counted. Figures in this log are the values of their time, from the
+runs that each entry names; the current figures of every row are in ``doc/rows.rst``.
 
 TIA
 ---
@@ -339,6 +340,9 @@ These are not failures of a row, and each is a first-cut result that the next wo
 - The LA gives 17.6 dB at tt against the planned 26 dB. Each stage's gain is limited by headroom
   at ss_hot and by the output common mode near vdd. The eyes stay limited at every corner (379 mV
   or more at 2.5 Gb/s), so no row depends on it.
+- The replica's standing sink carries 7.2 to 11.8 uA over the corners (14 to 24 uA in main-stage
+  units) against the plan's 15 uA or more; the datasheet's dark case shows its margin over the
+  chain's offset.
 - The replica TIA is an exact half-scale copy, so its input dummy is 240 fF rather than 480 fF.
   The same vpd step then gives the same step at both outputs, as measured by ``tia_step``.
 - The TIA's 1.25 Gb/s bandwidth is 0.75 GHz against about 0.8 GHz, because only the feedback
@@ -346,11 +350,12 @@ These are not failures of a row, and each is a first-cut result that the next wo
 - The constant-gm reference moves from -40% (ss_cold) to +3% (ss_hot) of 50 uA, not the expected
   -30% to +40%.
 - The OTA input devices are 80 um2 a side rather than 30 um2, for 3 sigma under 3 mV with margin (see Layout).
-- The offset loop's unity-gain frequency is 7 to 160 kHz, far below the 1 MHz allowed, and the
-  loop takes about 56 pF of MIM capacitance, 37 pF of it for vcan noise.
+- The offset loop's unity-gain frequency was 7 to 160 kHz, and is 12.5 to 313 kHz since its first
+  stage was doubled, below the 1 MHz allowed; the loop takes about 56 pF of MIM capacitance,
+  37 pF of it for vcan noise.
 - The 2.5 Gb/s front end peaks 1.9 dB at ss_hot against the 1.5 dB flatness budget in the
   CTLE's own scratch runs with a behavioural TIA; the eye rows at ss_hot are met.
 - The supply takes 9.6 mW at tt against a planned 16 mW.
-- The model's sensitivity at 2.5 Gb/s is 15.2 to 17.1 uApp over the corners, against about 11 to
-  15 uApp in the plan. The specification's 2 uA of offset costs 4 uApp of it, and the noise over
+- The model's sensitivity at 2.5 Gb/s was 15.2 to 17.1 uApp over the corners when the model
+  landed (15.4 to 17.4 uApp now), against about 11 to 15 uApp in the plan. The specification's 2 uA of offset costs 4 uApp of it, and the noise over
   the transimpedance 0.71 to 0.81 uA rms.

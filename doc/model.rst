@@ -77,15 +77,16 @@ Noise band
 ----------
 
 The band ends on the bit rate, as in the noise rows, and the chain's noise does not end there: at
-the top of the band the density at the last CTLE stage is still 13.5 to 22.5 nV/rtHz (2.5 GHz,
+the top of the band the density at the last CTLE stage is still 13.4 to 22.4 nV/rtHz (2.5 GHz,
 2.5 Gb/s setting) and 15.2 to 26.2 nV/rtHz (1.25 GHz, 1.25 Gb/s setting). Integrated from 10 MHz
 to 20 GHz, the CTLE's rms is 17 to 27% higher at 2.5 Gb/s and 33 to 54% higher at 1.25 Gb/s. The
 band to the bit rate rests on the LA and the sampler filtering the noise above it; the model holds
 neither filter, so the band is an assumption and the full band an upper bound. The
 ``sensitivity`` command prints both: ``ctle_noise_mv_2g5`` and ``sigma_mv_2g5`` over the band,
 ``ctle_noise_full_mv_2g5`` and ``sigma_full_mv_2g5`` to 20 GHz, and the same for ``1g25``. The
-LA's part of ``sigma_full_mv``, 0.63 to 1.05 mV, is input-referred noise above the LA's own bandwidth, where its gain falls, and
-overstates what reaches the sampler.
+LA's part of ``sigma_full_mv``, 0.63 to 1.05 mV, is input-referred noise above the LA's own
+bandwidth, where its gain falls, and overstates what reaches the sampler. The figures are those of
+the run below.
 
 Block runs
 ----------
@@ -136,8 +137,10 @@ What the model leaves out
 Figures
 -------
 
-From ``signoff sim signoff/viello.toml sensitivity --corner C``, run at each corner one at a time, on
-commit 6817450, extracted core:
+From the ``sensitivity`` bench (all four corners) and the ``model_check`` bench (tt) of the run that
+made ``doc/rows.rst`` (``signoff run signoff/viello.toml`` on commit 056090b), extracted core. The
+rows ``sensitivity_2g5``, ``sensitivity_target`` and ``sensitivity_window`` hold the first two
+columns; the others are printed beside them.
 
 .. list-table::
    :header-rows: 1
@@ -150,39 +153,39 @@ commit 6817450, extracted core:
      - within 0.1 UI
      - without offset
    * - tt
-     - 15.883 uApp
-     - 18.328 uApp
-     - 11.571 uApp
-     - 7.739 uApp
-     - 8.258 uApp
-     - 3.621 uApp
+     - 16.198 uApp
+     - 18.837 uApp
+     - 11.890 uApp
+     - 7.737 uApp
+     - 8.276 uApp
+     - 3.619 uApp
    * - ss_cold
-     - 15.221 uApp
-     - 17.655 uApp
-     - 10.805 uApp
-     - 7.598 uApp
-     - 8.255 uApp
-     - 3.430 uApp
+     - 15.428 uApp
+     - 18.195 uApp
+     - 11.037 uApp
+     - 7.599 uApp
+     - 8.278 uApp
+     - 3.428 uApp
    * - ss_hot
-     - 16.138 uApp
-     - 19.473 uApp
-     - 11.521 uApp
-     - 7.894 uApp
-     - 8.746 uApp
-     - 3.506 uApp
+     - 16.380 uApp
+     - 19.901 uApp
+     - 11.791 uApp
+     - 7.906 uApp
+     - 8.728 uApp
+     - 3.507 uApp
    * - ff_cold
-     - 17.113 uApp
-     - 17.431 uApp
-     - 12.548 uApp
-     - 8.118 uApp
-     - 8.602 uApp
-     - 3.801 uApp
+     - 17.441 uApp
+     - 17.894 uApp
+     - 12.876 uApp
+     - 8.113 uApp
+     - 8.590 uApp
+     - 3.798 uApp
 
 At 2.5 Gb/s the worst instant in the window lies 0.1 UI early at tt, ss_cold and ss_hot and
 0.1 UI late at ff_cold; at 1.25 Gb/s it lies early at tt and ss_cold and late at ss_hot and
-ff_cold. The offset term adds 4.3 to 4.6 uApp, 27 to 29%
-of the sensitivity, at 2.5 Gb/s, and 4.1 to 4.4 uApp, 53 to 56%, at 1.25 Gb/s; the flat chain's
-4 uA would be 23 to 26% and 49 to 53%. With the ISI, the offset costs more than on a flat chain.
+ff_cold. The offset term adds 4.3 to 4.6 uApp, 26 to 28% of the sensitivity, at 2.5 Gb/s, and
+4.1 to 4.4 uApp, 53 to 56%, at 1.25 Gb/s; on a flat chain its 4 uA would be 23 to 26% and 49 to
+53%. With the ISI, the offset costs more than on a flat chain.
 
 .. list-table::
    :header-rows: 1
@@ -197,43 +200,43 @@ of the sensitivity, at 2.5 Gb/s, and 4.1 to 4.4 uApp, 53 to 56%, at 1.25 Gb/s; t
      - v_os
      - Eye over main cursor
    * - tt
-     - 1.370 mV
-     - 1.831 mV
-     - 1.359 mV
-     - 1.637 mV
-     - 22.5 nV/rtHz
-     - 1.747 kOhm
-     - 3.49 mV
-     - 0.914
+     - 1.363 mV
+     - 1.823 mV
+     - 1.352 mV
+     - 1.628 mV
+     - 22.4 nV/rtHz
+     - 1.692 kOhm
+     - 3.38 mV
+     - 0.908
    * - ss_cold
-     - 0.914 mV
-     - 1.495 mV
-     - 0.893 mV
-     - 1.066 mV
-     - 13.5 nV/rtHz
-     - 1.279 kOhm
-     - 2.56 mV
-     - 0.925
+     - 0.909 mV
+     - 1.488 mV
+     - 0.888 mV
+     - 1.056 mV
+     - 13.4 nV/rtHz
+     - 1.241 kOhm
+     - 2.48 mV
+     - 0.930
    * - ss_hot
-     - 1.510 mV
-     - 2.038 mV
-     - 1.496 mV
-     - 1.755 mV
-     - 22.1 nV/rtHz
-     - 2.065 kOhm
-     - 4.13 mV
-     - 0.855
+     - 1.505 mV
+     - 2.032 mV
+     - 1.491 mV
+     - 1.747 mV
+     - 22.0 nV/rtHz
+     - 1.999 kOhm
+     - 4.00 mV
+     - 0.860
    * - ff_cold
-     - 1.111 mV
-     - 1.531 mV
-     - 1.102 mV
-     - 1.396 mV
+     - 1.104 mV
+     - 1.523 mV
+     - 1.094 mV
+     - 1.387 mV
      - 21.2 nV/rtHz
-     - 1.376 kOhm
-     - 2.75 mV
-     - 0.878
+     - 1.332 kOhm
+     - 2.66 mV
+     - 0.876
 
-This table is for 2.5 Gb/s. At tt the CTLE's rms grows by 20.5% over the full band (1.359 to
-1.637 mV). The LA adds 0.10 to 0.20 mV rms to ``sigma`` at either rate, 1.6 to 5.3% of its power.
-From ``signoff sim signoff/viello.toml model_check --corner tt`` on the same commit, the model's eye
-at the last CTLE stage for 80 uApp at tt is 128.4 mV and the transistors' 127.5 mV, 0.68% apart.
+This table is for 2.5 Gb/s. At tt the CTLE's rms grows by 20.4% over the full band (1.352 to
+1.628 mV), and by 17 to 27% over the corners. The LA adds 0.10 to 0.20 mV rms to ``sigma`` at
+either rate, 1.6 to 5.3% of its power. At tt the model's eye at the last CTLE stage for 80 uApp is
+124.4 mV and the transistors' 123.7 mV, 0.64% apart (``model_check``).

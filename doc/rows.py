@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 SOURCES = {"sensitivity": "model, extracted core", "model_check": "model and extracted core",
-           "bias_startup": "schematic, bias alone", "la_loop": "schematic, la and bias alone"}
+           "la_loop": "schematic, la and bias alone"}
 
 
 def specs(config):
@@ -65,12 +65,13 @@ def main(argv=None):
     parser.add_argument("out", type=Path)
     parser.add_argument("--run", required=True, help="the command that made the values, for the caption")
     parser.add_argument("--date", help="the run's date (default: the values file's time of change)")
+    parser.add_argument("--commit", help="the commit that the run was made on, for a run in another clone (default: this tree's HEAD)")
     args = parser.parse_args(argv)
 
     values = {}
     try:
         date = run_date(args.values, args.date)
-        head, dirty = commit()
+        head, dirty = (args.commit, False) if args.commit else commit()
         with open(args.values, newline="") as handle:
             for record in csv.DictReader(handle):
                 corner = record["where"].split()[0]

@@ -87,3 +87,10 @@ def test_bad_date_fails(tmp_path):
     done = run(CASES / "values.csv", tmp_path / "rows.rst", "--date", "last tuesday")
     assert done.returncode != 0
     assert not (tmp_path / "rows.rst").exists()
+
+
+def test_given_commit_names_a_run_made_elsewhere(tmp_path):
+    done = run(CASES / "values.csv", tmp_path / "rows.rst", "--date", "2025-03-14", "--commit", "abc1234")
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "rows.rst").read_text().splitlines()[2] == \
+        "Run ``signoff run made/up.toml`` on commit abc1234, 2025-03-14."

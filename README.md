@@ -30,52 +30,29 @@ The core is drawn: tia_core (the TIA, its half-scale replica and the cancellatio
 ota_pair (the offset loop's input pair) are common-centroid layouts in `layout/`, each signed off
 by its own configuration with zero DRC errors, an LVS match and capacitance extraction. Every chain
 bench simulates their extracted netlists, with the other blocks as schematics with estimated wire
-loads ("extracted core" below). The chain figures were made by one
-`signoff run signoff/viello.toml`, which runs each bench at the corners tt, ss_cold, ss_hot and
-ff_cold and ended SIGNOFF PASS, on the sources of this version. The offset row draws its 30
-mismatch samples at every corner. The model rows come from the
-noise and ISI model in `model/` (`doc/model.rst`), whose parameters are the AC and `.noise` runs
-that its own benches make at each corner on the same netlists.
+loads ("extracted core"). The model rows come from the noise and ISI model in `model/`
+(`doc/model.rst`), whose parameters are the AC and `.noise` runs that its own benches make at each
+corner on the same netlists.
 
-| Row | Limit | Worst figure | Where | Source |
-|---|---|---|---|---|
-| function_2g5_tt, function_2g5 | 0 errors | 0 errors | tt, and every corner | extracted core |
-| function_1g25_tt, function_1g25 | 0 errors | 0 errors | tt, and every corner | extracted core |
-| eye_2g5_height | at least 200 mV | 378 mV | ss_cold | extracted core |
-| eye_2g5_width | at least 0.6 UI | 0.846 UI | ss_hot | extracted core |
-| eye_1g25_height | at least 200 mV | 400 mV | ss_cold | extracted core |
-| eye_1g25_width | at least 0.6 UI | 0.935 UI | ss_hot | extracted core |
-| noise_2g5 | at most 1.2 uA rms | 0.811 uA rms | ff_cold | extracted core, .noise |
-| noise_1g25 | at most 0.7 uA rms | 0.258 uA rms | ff_cold | extracted core, .noise |
-| offset | within 2 uA, 3 sigma | -0.62 uA | ss_cold, 2.5 Gb/s, 30 samples | extracted core, mismatch |
-| power_2g5 | at most 36 mW | 9.62 mW | tt | extracted core |
-| tia_stability | at most 10% | 5.54% | ff_cold, 2.5 Gb/s | extracted core |
-| replica_stability | at most 10% | 7.62% | ff_cold, 2.5 Gb/s | extracted core |
-| oc_loop_stability | at least 60 deg | 69.88 deg | ss_cold, dark, 2.5 Gb/s | extracted core |
-| bias_startup | at most 5 us | 0.30 us | ss_cold, 1 us ramp | schematic (bias alone) |
-| sensitivity_2g5 | at most 80 uApp | 17.11 uApp | ff_cold | model, extracted core |
-| model_agreement | at most 10% | 0.68% | tt | model against extracted core |
-| eye_3g2_height (stretch) | at least 200 mV | 265 mV | ss_cold | extracted core |
-| eye_3g2_width (stretch) | at least 0.6 UI | 0.768 UI | ss_hot | extracted core |
-| sensitivity_2g5_stretch | at most 50 uApp | 17.11 uApp | ff_cold | model, extracted core |
+Every row, the specification's and the project's own, is in one generated table, `doc/rows.rst`,
+with its worst figure at each corner and the commit and date of the run that made it: a
+`signoff run signoff/viello.toml` at tt, ss_cold, ss_hot and ff_cold that ended SIGNOFF PASS. In
+that run the worst corners gave, among others:
 
-The model's sensitivity at 1.25 Gb/s is 7.60 to 8.12 uApp over the corners. The project's own rows
-in `signoff/viello.toml` hold the model's 2.5 Gb/s sensitivity to its design target, the LA's
-swing-replica loop to the phase margin that the specification sets for the offset loop, and the
-offset loop at one crossed corner; their figures come from the same run:
+- 2.5 Gb/s eye at 80 uApp: 373 mV (ss_cold) and 0.844 UI (ss_hot), against 200 mV and 0.6 UI;
+- input-referred noise at 2.5 Gb/s: 0.83 uA rms (ff_cold), against 1.2 uA;
+- offset after cancellation: -0.76 uA at 3 sigma (ss_cold), against 2 uA;
+- sensitivity at 2.5 Gb/s: 17.4 uApp (model, ff_cold), against 80 uApp;
+- the offset loop's lock after power-up: 134 us (ss_cold), against the project's 200 us;
+- 250 uApp overload at 1.25 Gb/s: 0.69 UI wide (ss_hot), against 0.6 UI.
 
-| Row | Limit | Worst figure | Where | Source |
-|---|---|---|---|---|
-| sensitivity_target | at most 19.5 uApp | 17.11 uApp | ff_cold | model, extracted core |
-| la_replica_stability, LA swing-replica loop's phase margin | at least 60 deg | 79.26 deg | ff_cold, balanced input | schematic (LA and bias alone) |
-| oc_loop_stability_ss_cold_hv, offset loop at ss_cold raised to 1.32 V | at least 60 deg | 71.14 deg | dark, 2.5 Gb/s | extracted core |
-
-The row `sensitivity_window` holds the model's 2.5 Gb/s sensitivity at the worst sampling instant
-within 0.1 UI of the best one to at most 22.5 uApp. It was added after that run; its worst figure,
-19.47 uApp at ss_hot, is from the sensitivity bench run alone at each corner (`doc/model.rst`).
+The project's own rows hold the model's sensitivity to its design target at the best sampling
+instant and within +-0.1 UI of it, the LA's swing-replica loop to the phase margin that the
+specification sets for the offset loop, the offset loop at one crossed corner, the loop's
+acquisition from power-up and after steps of light, and the 250 uApp overload at both rates.
 
 The drawn cells have one row of the project's own each, made by `signoff run` on their
-configurations at every corner:
+configurations at every corner in the same CI run:
 
 | Configuration | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|---|
@@ -92,7 +69,7 @@ project and expects a named row to fail: the offset loop's OTA inputs swapped
 (oc_loop_stability), the first CTLE stage's degeneration capacitor tied to ground
 (sensitivity_target), the LA replica amplifier's pole capacitor drawn a tenth of its size
 (la_replica_stability), and the TIA core's input exit drawn beside its output without its vss shield
-(tia_bandwidth).
+(tia_bandwidth, caught at ss_hot alone, where it gives 1.078 GHz).
 
 The datasheet is `doc/datasheet.rst`. The design review of the plan is `doc/design_review.rst`,
 and the failures met while designing are in `doc/failures.rst`.
