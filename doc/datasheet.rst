@@ -96,6 +96,77 @@ light, and the resistance is the TIA's transimpedance at 10 MHz from the same ru
 because the mirror's doublet capacitor to vdd lifts the mirror's gate with the supply and the pair
 must pull it back.
 
+Dark case
+---------
+
+In the dark the main sink carries only the replica's standing current, in main-stage units, plus
+whatever current nulls the chain's offset. If the offset asks for more than the standing current,
+the loop reaches vcan's lower end and the output rests at the offset's sign until light arrives.
+``make dark-margin`` measures both from the closed loop in the dark with 30 mismatch samples at
+each corner: the currents through the main and replica feedback, over the feedback resistance from
+a 1 kHz run with vcan held. The chain's offset is the sink's current less the standing current. It
+is mostly a voltage offset at the TIA's output, of about 8 mV sigma in both settings, so in
+current it is about twice as large in the 2.5 Gb/s setting. Run on the sources of commit 056090b:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, setting
+     - Standing current
+     - Chain offset, mean and sigma
+     - Least sink current of 30
+     - Margin
+   * - tt, 2.5 Gb/s
+     - 23.2 uA
+     - -1.09 uA, 6.27 uA
+     - 12.5 uA
+     - 3.5 sigma
+   * - tt, 1.25 Gb/s
+     - 23.1 uA
+     - -0.52 uA, 2.95 uA
+     - 18.3 uA
+     - 7.7 sigma
+   * - ss_cold, 2.5 Gb/s
+     - 14.4 uA
+     - -1.06 uA, 7.43 uA
+     - 0.2 uA
+     - 1.8 sigma
+   * - ss_cold, 1.25 Gb/s
+     - 14.4 uA
+     - -0.54 uA, 3.57 uA
+     - 7.7 uA
+     - 3.9 sigma
+   * - ss_hot, 2.5 Gb/s
+     - 23.6 uA
+     - -0.88 uA, 5.38 uA
+     - 14.9 uA
+     - 4.2 sigma
+   * - ss_hot, 1.25 Gb/s
+     - 23.5 uA
+     - -0.43 uA, 2.54 uA
+     - 19.3 uA
+     - 9.1 sigma
+   * - ff_cold, 2.5 Gb/s
+     - 22.1 uA
+     - -1.34 uA, 8.03 uA
+     - 7.1 uA
+     - 2.6 sigma
+   * - ff_cold, 1.25 Gb/s
+     - 22.0 uA
+     - -0.63 uA, 3.75 uA
+     - 15.3 uA
+     - 5.7 sigma
+
+The margin is the standing current plus the offset's mean, over its sigma. It falls short of
+3 sigma at ss_cold and ff_cold in the 2.5 Gb/s setting: at ss_cold about 4% of dies, by the normal
+distribution of these 30 samples, would rest at the loop's end in the dark. The plan assumed a
+chain offset of 10 uA and a standing current of 15 uA or more; the standing current follows the
+bias, which is 40% low at ss_cold. Such a die still acquires when light arrives: ``acquire`` from
+the dark to the 80 uApp input's mean at ss_cold, in the 2.5 Gb/s setting with the same 30 samples,
+locked in 47.6 to 85.0 us (``signoff sim signoff/viello.toml acquire --corner ss_cold --samples 30``
+at that case). A larger standing current would lift the TIA's output in the dark, which narrows the
+bleed's headroom at ss_hot, and take from the sink's range for the overload; it is not changed here.
+
 Overload
 --------
 

@@ -60,7 +60,9 @@ tia_core and ota_pair drawn and extracted (capacitance only) and the other block
      - Replica standing current of 15 uA or more, main sink range 175 uA plus that at ss_cold,
        overload stated as about 250 uApp.
      - row ``oc_loop_stability`` dark and at 150 uA mean; rows ``overload_2g5_*`` and
-       ``overload_1g25_*`` with 250 uApp light, every corner
+       ``overload_1g25_*`` with 250 uApp light, every corner; the datasheet's dark case
+       (``make dark-margin``), which shows the standing current short of 3 sigma of the chain's
+       offset at ss_cold and ff_cold in the 2.5 Gb/s setting
    * - 7
      - On the 1 ms ramp the bias is settled before the ramp ends, so a time measured from the end
        of the ramp is negative and fails a lone maximum.

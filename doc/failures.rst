@@ -341,8 +341,10 @@ These are not failures of a row, and each is a first-cut result that the next wo
   at ss_hot and by the output common mode near vdd. The eyes stay limited at every corner (379 mV
   or more at 2.5 Gb/s), so no row depends on it.
 - The replica's standing sink carries 7.2 to 11.8 uA over the corners (14 to 24 uA in main-stage
-  units) against the plan's 15 uA or more; the datasheet's dark case shows its margin over the
-  chain's offset.
+  units) against the plan's 15 uA or more, and the chain's offset is larger than the plan's 10 uA
+  (sigma 7.4 uA at ss_cold in the 2.5 Gb/s setting). In the dark the margin is 1.8 sigma there,
+  and about 4% of dies would rest at the loop's end until light arrives; the datasheet's dark case
+  gives every corner.
 - The replica TIA is an exact half-scale copy, so its input dummy is 240 fF rather than 480 fF.
   The same vpd step then gives the same step at both outputs, as measured by ``tia_step``.
 - The TIA's 1.25 Gb/s bandwidth is 0.75 GHz against about 0.8 GHz, because only the feedback
