@@ -36,8 +36,8 @@ corner on the same netlists.
 
 Every row, the specification's and the project's own, is in one generated table, `doc/rows.rst`,
 with its worst figure at each corner and the commit and date of the run that made it: a
-`signoff run signoff/viello.toml` at tt, ss_cold, ss_hot and ff_cold that ended SIGNOFF PASS. In
-that run the worst corners gave, among others:
+`signoff run signoff/viello.toml` at tt, ss_cold, ss_hot and ff_cold that ended SIGNOFF PASS. With
+the core extracted, that run gave at the worst corners, among others:
 
 - 2.5 Gb/s eye at 80 uApp: 373 mV (ss_cold) and 0.844 UI (ss_hot), against 200 mV and 0.6 UI;
 - input-referred noise at 2.5 Gb/s: 0.83 uA rms (ff_cold), against 1.2 uA;
