@@ -1,33 +1,31 @@
-la_loop: loop gain of the LA's swing replica, broken for AC between its amplifier and the replica gate
-.include bench/sampler_load.spice
+la_loop: loop gain of the LA's swing replica in the chain, broken for AC between its amplifier and the replica gate
+.include bench/chain.spice
+.param rate = 1
 
+* imean is the mean light: at the binding input's mean the offset loop balances the stages; far past
+* the sink's range it cannot, and the CTLE holds the stages at their limit
 vdd vdd 0 {vdd}
-vsampler vdds 0 {vdd}
+vpd vpd 0 {vdd}
+vlight light 0 dc {imean/51e-6}
 
-* the inputs at the ctle's output common mode, vdd - 0.2 v, through its 420 ohm loads; vid sets
-* a differential level, 0 for the balanced stages and 0.3 v for stages held at their limit
-vcm cm 0 {vdd-0.2}
-vip cm drvp dc {-vid/2}
-vin cm drvn dc {vid/2}
-xrsp drvp inp 0 rppd w=2u l=3u
-xrsn drvn inn 0 rppd w=2u l=3u
-
+* the bias at the top with every block on its outputs; 1 GH closes the swing-replica loop for the
+* operating point and opens it for AC, 1 F injects at the replica gate
 xbias vdd 0 iref_tia iref_ctle iref_ota iref_la bias
-rtia iref_tia vdd 10k
-rctle iref_ctle vdd 10k
-rota iref_ota vdd 10k
-
-* 1 gh closes the loop for the operating point and opens it for ac, 1 f injects at the replica gate
-xla vdd 0 inp inn outp outn iref_la vg3 vgr la
-lbreak vg3 vgr 1g
-cinject vgr inject 1
+xpath vdd 0 vpd pd rate outp outn vcan vcan la_vg3 la_vgr iref_tia iref_ctle iref_ota iref_la viello_path
+lbreak la_vg3 la_vgr 1g
+cinject la_vgr inject 1
 vinject inject 0 dc 0 ac 1
-xload vdds 0 outp outn sampler_load
+.nodeset v(xpath.tia_out)=0.73 v(xpath.tia_ref)=0.73
 
 .control
 set num_threads=1
+* spice's default tolerance, as the analysis is linear: at 1e-4 the closed loop's operating point was missed in slow, cold cases
+option reltol=1e-3
+op
+let vid_v = v(xpath.ctle_outp) - v(xpath.ctle_outn)
+echo "vid_v = $&vid_v"
 ac dec 20 10 10e9
-let loop = -v(vg3) / v(vgr)
+let loop = -v(la_vg3) / v(la_vgr)
 let loop_re = real(loop)
 let loop_im = imag(loop)
 set wr_singlescale

@@ -1,6 +1,8 @@
 * the limiting amplifier alone, its inputs at the CTLE's output common mode, loaded by the sampler
+* the model adds the LA's input-referred noise to the CTLE's, which the front-end run takes with the LA as its load,
+* so a source stands at the LA's input here, where that noise is defined
 * the sensitivity command writes the title, $SIGNOFF_HEADER, $SIGNOFF_NETLIST and the parameters
-*   cm (the ctle's output common mode from the front-end run) and the .csparam lines fband and ffull above it
+*   cm (the CTLE's output common mode from the front-end run) and the .csparam lines fband and ffull above it
 .include bench/sampler_load.spice
 
 vdd vdd 0 {vdd}

@@ -345,9 +345,10 @@ Blocks
        at tt (30 uA at ss_cold, 51 uA at ss_hot)
 
 The LA's swing-replica loop is broken for AC between its amplifier's output and the replica's gate
-(``la_loop``, the LA alone with its bias block and the sampler load). Its loop gain is 38 to 42 dB
-at DC and crosses unity at 15 to 39 MHz over the four corners, with the stages balanced or held at
-their limit by 0.3 V at the input; its phase margin is the row ``la_replica_stability``.
+(``la_loop``, in the chain with the bias at the top and the sampler load). Its loop gain is 38 to
+42 dB at DC and crosses unity at 15 to 39 MHz over the four corners, with the stages balanced by the
+offset loop or held at their limit by light far past the sink's range (4 mA, which leaves 0.17 to
+0.34 V at the LA's input); its phase margin is the row ``la_replica_stability``.
 
 The bias's start-up is judged on every output with the blocks that it feeds as their loads
 (``bias_startup``, the whole chain ramped with the supply), each against the corner's own settled

@@ -11,8 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
-SOURCES = {"sensitivity": "model, extracted core", "model_check": "model and extracted core",
-           "la_loop": "schematic, la and bias alone"}
+SOURCES = {"sensitivity": "model, extracted core", "model_check": "model and extracted core"}
 
 
 def specs(config):

@@ -35,9 +35,10 @@ loads ("extracted core"). The model rows come from the noise and ISI model in `m
 corner on the same netlists.
 
 Every row, the specification's and the project's own, is in one generated table, `doc/rows.rst`,
-with its worst figure at each corner and the commit and date of the run that made it: a
-`signoff run signoff/viello.toml` at tt, ss_cold, ss_hot and ff_cold that ended SIGNOFF PASS. With
-the core extracted, that run gave at the worst corners, among others:
+with its worst figure at each corner and the commit and date of the run that made it: the
+`signoff run signoff/viello.toml` of the CI run named there, at tt, ss_cold, ss_hot and ff_cold,
+which ended SIGNOFF PASS. With the core extracted, that run gave at the worst corners, among
+others:
 
 - 2.5 Gb/s eye at 80 uApp: 373 mV (ss_cold) and 0.844 UI (ss_hot), against 200 mV and 0.6 UI;
 - input-referred noise at 2.5 Gb/s: 0.83 uA rms (ff_cold), against 1.2 uA;
@@ -52,7 +53,7 @@ specification sets for the offset loop, the offset loop at one crossed corner, t
 acquisition from power-up and after steps of light, and the 250 uApp overload at both rates.
 
 The drawn cells have one row of the project's own each, made by `signoff run` on their
-configurations at every corner in the same CI run:
+configurations at every corner in the same CI run (the same commit):
 
 | Configuration | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|---|
