@@ -392,7 +392,7 @@ capacitance extraction and one row on the cell alone at every corner.
      - -1.86 to 2.18 mV (mean +- 3 sigma, the same at every corner)
 
 The figures come from ``signoff run signoff/tia_core.toml`` and ``signoff run
-signoff/ota_pair.toml`` in the CI run on commit 056090b. The planted layout fault of tia_core
+signoff/ota_pair.toml`` in the CI run on commit 23656cd. The planted layout fault of tia_core
 (its input exit drawn beside the output without its vss shield) is caught at ss_hot alone, at
 1.078 GHz, while the other corners keep more than 1.1 GHz. The extracted wiring adds 8.4 fF to the TIA input and 56 fF to its output,
 most of the latter from the bleeds' drain strips. The input node carries the photodiode's 480 fF,

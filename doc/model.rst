@@ -138,7 +138,7 @@ Figures
 -------
 
 From the ``sensitivity`` bench (all four corners) and the ``model_check`` bench (tt) of the run that
-made ``doc/rows.rst`` (``signoff run signoff/viello.toml`` on commit 056090b), extracted core. The
+made ``doc/rows.rst`` (``signoff run signoff/viello.toml`` on commit 23656cd), extracted core. The
 rows ``sensitivity_2g5``, ``sensitivity_target`` and ``sensitivity_window`` hold the first two
 columns; the others are printed beside them.
 
