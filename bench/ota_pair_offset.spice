@@ -1,6 +1,6 @@
 ota_pair_offset: input-referred offset of the cancellation OTA's input pair, under mismatch
 .include design/bias.spice
-.include design/offset_loop.spice
+.include design/offset_amplifier.spice
 
 vdd vdd 0 {vdd}
 
@@ -21,7 +21,7 @@ vinn inn cm dc 0 ac 0.5 180
 
 * drains on the first stage's mirror diode, a copy of xm4 that carries d2's current; d1 held at the same level
 vd2 dm d2 0
-xm4a dm dm s4a vdd sg13_lv_pmos w=2.5u l=10u $ stack of four as in offset_loop
+xm4a dm dm s4a vdd sg13_lv_pmos w=2.5u l=10u $ stack of four as in offset_amplifier
 xm4b s4a dm s4b vdd sg13_lv_pmos w=2.5u l=10u
 xm4c s4b dm s4c vdd sg13_lv_pmos w=2.5u l=10u
 xm4d s4c dm vdd vdd sg13_lv_pmos w=2.5u l=10u

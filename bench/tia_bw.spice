@@ -5,6 +5,7 @@ tia_bw: main TIA in the whole chain with the photodiode, the CTLE loaded by the 
 .include design/la.spice
 .include design/bias.spice
 .include design/ota_pair.spice
+.include design/offset_amplifier.spice
 .param rate = 1
 
 * mean photocurrent of the 80 uApp input
