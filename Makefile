@@ -11,7 +11,8 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 stimuli := $(STIM)/prbs7_2g5.spice $(STIM)/prbs7_1g25.spice $(STIM)/prbs7_3g2.spice \
 	$(STIM)/prbs7_2g5_overload.spice $(STIM)/prbs7_1g25_overload.spice
-layouts := $(GDS)/tia_core.gds $(GDS)/ota_pair.gds
+layouts := $(GDS)/tia_core.gds $(GDS)/ota_pair.gds $(GDS)/ctle.gds $(GDS)/la.gds $(GDS)/bias.gds \
+	$(GDS)/offset_amplifier.gds
 
 .PHONY: all venv test eye sim layout layout-plots model-runs eye-runs model-plots eye-plots plots table crossed op-grid dark-margin signoff clean
 
@@ -58,7 +59,8 @@ sim: all
 	signoff sim signoff/viello.toml $(BENCH) --corner $(CORNER)
 
 # pictures of the drawn cells for the datasheet
-layout-plots: doc/tia_core_layout.png doc/ota_pair_layout.png
+layout-plots: doc/tia_core_layout.png doc/ota_pair_layout.png doc/ctle_layout.png doc/la_layout.png doc/bias_layout.png \
+	doc/offset_amplifier_layout.png
 
 doc/%_layout.png: $(GDS)/%.gds doc/plot_layout.py
 	$(KLAYOUT) -rd gds=$< -rd png=$@ -r doc/plot_layout.py

@@ -20,7 +20,7 @@ xrb8 n6 n7 vss rppd w=2u l=106u
 xrb9 n7 n8 vss rppd w=2u l=106u
 xrb10 n8 vss vss rppd w=2u l=106u
 
-* rc low-pass, 6 to 9 MHz
+* rc low-pass, 5 to 7 MHz over the corners, 4.3 MHz at ss_hot once drawn
 xrlp mp inp vss rppd w=2u l=106u $ one unit, with the divider's 31 kohm
 xrln mn inn vss rppd w=2u l=106u
 xclp inp vss cap_cmim w=16u l=16u $ 0.38 pF
@@ -35,7 +35,7 @@ xm4a d2 d2 s4a vdd sg13_lv_pmos w=2.5u l=10u $ stack of four, matched to xm3
 xm4b s4a d2 s4b vdd sg13_lv_pmos w=2.5u l=10u
 xm4c s4b d2 s4c vdd sg13_lv_pmos w=2.5u l=10u
 xm4d s4c d2 vdd vdd sg13_lv_pmos w=2.5u l=10u
-xcd2 d2 vdd cap_cmim w=68u l=68u $ 6.9 pF to vdd for supply rejection, mirror doublet near 2 kHz, below every ugf
+xcd2 d2 vdd cap_cmim w=26u l=26u m=7 $ 7.1 pF to vdd for supply rejection, mirror doublet near 2 kHz, below every ugf
 
 * bias from iref
 xbias vdd vss iref vbf tail ota_bias
@@ -43,21 +43,11 @@ xbias vdd vss iref vbf tail ota_bias
 * second stage and miller capacitor
 xm6 o d1 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=20 $ 50 uA, gm 1.2 mS for noise
 xm7 o vbf vss vss sg13_lv_nmos w=50u l=2u ng=50 $ 50 units
-xcc d1 o cap_cmim w=73u l=73u $ 8 pF, slew 6 mV/us at ss_cold
+xcc d1 o cap_cmim w=26u l=26u m=8 $ 8.1 pF, slew 6 mV/us at ss_cold; its bottom plate on the driven node
 
-* output filter, 0.8 MHz
+* output filter, 0.8 MHz; the large capacitors of this cell are drawn as 26 um tiles of 1.01 pF
 xrf o vcan vss rppd w=2u l=30u $ 3.9 kohm
-xcf1 vcan vss cap_cmim w=70u l=70u $ five of 7.35 pF for 1 nV/rtHz at 10 MHz
-xcf2 vcan vss cap_cmim w=70u l=70u
-xcf3 vcan vss cap_cmim w=70u l=70u
-xcf4 vcan vss cap_cmim w=70u l=70u
-xcf5 vcan vss cap_cmim w=70u l=70u
-
-* wire loads, 0.1 fF/um
-cw_mp mp vss 5f $ 50 um
-cw_mn mn vss 5f $ 50 um
-cw_vbf vbf vss 5f $ 50 um
-cw_o o vss 10f $ 100 um
+xcf vcan vss cap_cmim w=26u l=26u m=36 $ 36.5 pF for 1 nV/rtHz at 10 MHz
 .ends
 
 * the first stage's tail and the second stage's gate, from iref; a subcircuit of its own, so that the input
@@ -70,7 +60,5 @@ xmpc nb pb vdd vdd sg13_lv_pmos w=1u l=4u ng=1 $ one unit
 xmnd nb nb vss vss sg13_lv_nmos w=3u l=10u ng=3 $ 3 units
 xmt tail nb vss vss sg13_lv_nmos w=10u l=10u ng=10 $ 50 nA at ss_cold, which set the slew after power-up
 xrb iref vbf vss rppd w=0.5u l=100u $ 52 kohm, filters the sink gate
-xcb vbf vss cap_cmim w=52u l=52u $ 4 pF, 760 kHz
-cw_pb pb vss 2f $ 20 um
-cw_nb nb vss 2f $ 20 um
+xcb vbf vss cap_cmim w=26u l=26u m=4 $ 4 pF, 760 kHz
 .ends
