@@ -27,8 +27,10 @@ def test_table_names_its_commit_and_the_given_date(tmp_path):
     lines = text.splitlines()
     assert lines[2].startswith(f"Run ``signoff run made/up.toml`` on commit {head()}")
     assert lines[2].endswith(", 2025-03-14.")
+    # the leaves with a layout are named as extracted, the others as schematics, and each row counts them
+    assert lines[4] == "Every row ran with amp, pair extracted from the layout and ref as schematics."
     # the worst of each corner's values, and no value where the row does not hold
-    assert "   * - gain\n     - at least 40 dB\n     - 44.25\n     - 42\n     - 41.5\n     - 47\n" in text
+    assert "   * - gain\n     - at least 40 dB\n     - 44.25\n     - 42\n     - 41.5\n     - 47\n     - 2 of 3 leaves extracted\n" in text
     assert "   * - settle\n     - at most 5 us\n     - 0.3\n     - not run\n     - not run\n     - not run\n" in text
 
 

@@ -11,3 +11,15 @@ max = 5
 unit = "us"
 corners = ["tt"]
 reason = "a made-up row for the table's test"
+
+[library]
+cells = ["amp", "ref", "pair"]
+schematic = "design/{cell}.spice"
+
+[[cell]]
+name = "amp"
+layout = "build/gds/amp.gds"
+
+[[cell]]
+name = "pair"
+layout = "build/gds/pair.gds"
