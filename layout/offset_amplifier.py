@@ -18,9 +18,12 @@ TILE, TILE_PITCH = 26.0, 30.0
 # D is a dummy tied off to the row's supply
 ROWS = [
     ("nmos", "X T D", {"X": ("3u", "10u", 3, "nb", "nb", "vss"), "T": ("10u", "10u", 10, "nb", "tail", "vss")}),
-    ("nmos", "D R B M D", {"R": ("50u", "2u", 50, "iref", "iref", "vss"), "B": ("1u", "2u", 1, "iref", "pb", "vss"),
-                           "M": ("50u", "2u", 50, "vbf", "o", "vss")}),
-    ("pmos", "D P C D", {"P": ("50u", "4u", 50, "pb", "pb", "vdd"), "C": ("1u", "4u", 1, "pb", "nb", "vdd")}),
+    # the sink gate's mirror in two halves a side, crossed over two rows
+    ("nmos", "D R M D", {"R": ("25u", "2u", 25, "iref", "iref", "vss"), "M": ("25u", "2u", 25, "vbf", "o", "vss")}),
+    ("nmos", "D M R B D", {"R": ("25u", "2u", 25, "iref", "iref", "vss"), "M": ("25u", "2u", 25, "vbf", "o", "vss"),
+                           "B": ("1u", "2u", 1, "iref", "pb", "vss")}),
+    ("pmos", "D P C D", {"P": ("25u", "4u", 25, "pb", "pb", "vdd"), "C": ("1u", "4u", 1, "pb", "nb", "vdd")}),
+    ("pmos", "D P D", {"P": ("25u", "4u", 25, "pb", "pb", "vdd")}),
     ("pmos", "D S D", {"S": ("200u", "0.5u", 20, "d1", "o", "vdd")}),
     # the mirror's two stacks of four interleaved about the middle, each level of one stack beside the other's
     ("pmos", "D A1 B1 B2 A2 A3 B3 B4 A4 D", {
@@ -51,10 +54,10 @@ GAP = 0.8
 ROW_SPACE = 4.0
 
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "nwell": (31, 0), "metal1": (8, 0), "metal2": (10, 0),
-          "metal3": (30, 0), "metal5": (67, 0), "topmetal1": (126, 0)}
+          "metal3": (30, 0), "metal4": (50, 0), "metal5": (67, 0), "topmetal1": (126, 0)}
 STACKS = {"poly": ("GatPoly", "Metal1"), "m12": ("Metal1", "Metal2"), "m23": ("Metal2", "Metal3"),
           "m35": ("Metal3", "Metal5"), "m3t": ("Metal3", "TopMetal1"), "m2t": ("Metal2", "TopMetal1"),
-          "m25": ("Metal2", "Metal5")}
+          "m25": ("Metal2", "Metal5"), "m24": ("Metal2", "Metal4"), "m34": ("Metal3", "Metal4")}
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
@@ -171,8 +174,11 @@ def dummy(devices, kind):
     return (f"{float(w[:-1]) / fingers:g}u", l, 1) + DUMMY[kind]
 
 
-def device_row(kind, pattern, devices, y0):
+def device_row(kind, pattern, devices, base):
+    """A row whose lowest track sits above base; returns the top of its gate tracks and its width."""
     model = f"sg13_lv_{kind}"
+    found = [devices.get(letter) or dummy(devices, kind) for letter in pattern.split()]
+    y0 = base + 2.0 + TRACK_PITCH * len({net for device in found for net in device[4:]})
     x, placed = 0.0, []
     for letter in pattern.split():
         w, l, fingers, gate, drain, source = devices.get(letter) or dummy(devices, kind)
@@ -229,11 +235,12 @@ def device_row(kind, pattern, devices, y0):
     put(tap, 0, tap_y)
     if kind == "pmos":
         rect("nwell", -0.6, tap_y - 0.6, width + 0.6, y0 + height + 0.6)
-    return y0 + height + 1.2 + TRACK_PITCH * len(gate_nets) + ROW_SPACE, width
+    return y0 + height + 1.2 + TRACK_PITCH * len(gate_nets), width
 
 
 # resistors
-def resistor_array(y0):
+def resistor_array(x0, y0):
+    """The resistor row from (x0, y0); its nets reach the spines on metal4, over the device rows."""
     letters = RESISTORS.split()
     heads, pitch = [], 3.2
     singles = {k: list(v) for k, v in SINGLES.items()}
@@ -245,7 +252,7 @@ def resistor_array(y0):
             continue
         w, l = SIZES.get(letter, UNIT)
         cell = pcell("rppd", w=w, l=l)
-        x = i * pitch
+        x = x0 + i * pitch
         put(cell, x, y0)
         low, high = boxes(cell, "metal1", x, y0)[0], boxes(cell, "metal1", x, y0)[-1]
         if letter in chains:
@@ -270,7 +277,7 @@ def resistor_array(y0):
     spans = []
     for (net, side), (left, right, members) in wires.items():
         if net in SPINES.split():
-            left = 0.0
+            left = x0 - 2.0
         spans.append(((net, side), left, right))
     placed = {}
     for side in ("bottom", "top"):
@@ -284,7 +291,10 @@ def resistor_array(y0):
                 rect("metal1", cx - 0.2, min(mid, y), cx + 0.2, max(mid, y))
                 via("m12", cx, y)
             if key[0] in SPINES.split():
-                reach(key[0], ("metal2", y, TRACK), 0.0)
+                via("m24", x0 - 2.0, y)
+                rect("metal3", x0 - 2.21, y - 0.21, x0 - 1.79, y + 0.21)
+                rect("metal4", -0.2, y - TRACK / 2, x0 - 1.8, y + TRACK / 2)
+                reach(key[0], ("metal4", y, TRACK), 0.0)
     # the low-pass capacitors above the top tracks, beside their own resistors
     top_y = max(v for k, v in placed.items() if k[1] == "top") + 2.0
     cap = pcell("cmim", w=f"{SMALL}u", l=f"{SMALL}u")
@@ -315,9 +325,9 @@ def spines(height):
         x = -2.0 - SPINE_PITCH * (len(names) - i)
         found[net] = rect("metal3", x - SPINE_WIDTH / 2, -18, x + SPINE_WIDTH / 2, height)
         for (layer, y, width), _ in ends.get(net, []):
-            kind = {"metal2": "m23", "metal5": "m35", "topmetal1": "m3t"}[layer]
-            if layer == "metal2":
-                rect("metal2", x - 0.2, y - width / 2, 0.0, y + width / 2)
+            kind = {"metal2": "m23", "metal4": "m34", "metal5": "m35", "topmetal1": "m3t"}[layer]
+            if layer in ("metal2", "metal4"):
+                rect(layer, x - 0.2, y - width / 2, 0.0, y + width / 2)
                 via(kind, x, y)
             else:
                 via(kind, x, y, 2, 2)
@@ -331,11 +341,14 @@ def label(layer, net, box):
     top.shapes(layout.layer(number, 25)).insert(db.DText(net, db.DTrans(box.center().x, box.center().y)))
 
 
-y = tiles() + 6.0
+y = base = tiles() + 2.0
+widest = 0.0
 for kind, pattern, devices in ROWS:
-    y, _ = device_row(kind, pattern, devices, y + 4.0 + TRACK_PITCH * 12)
-height, sense = resistor_array(y + 8.0)
-lines = spines(height)
+    y, width = device_row(kind, pattern, devices, y + ROW_SPACE)
+    widest = max(widest, width)
+# the resistor row beside the device rows, clear of their tracks
+top_y, sense = resistor_array(widest + 8.0, base + 10.0)
+lines = spines(max(y, top_y) + 2.0)
 for net in PORTS.split():
     box = lines[net]
     label("metal3", net, db.DBox(box.left, box.top - 4, box.right, box.top))
