@@ -318,12 +318,13 @@ def resistor_array(x0, y0):
 
 
 # spines and labels
-def spines(height):
+def spines():
     names = SPINES.split()
     found = {}
     for i, net in enumerate(names):
         x = -2.0 - SPINE_PITCH * (len(names) - i)
-        found[net] = rect("metal3", x - SPINE_WIDTH / 2, -18, x + SPINE_WIDTH / 2, height)
+        levels = [y for (_, y, _), _ in ends.get(net, [])]
+        found[net] = rect("metal3", x - SPINE_WIDTH / 2, min(levels) - 2.5, x + SPINE_WIDTH / 2, max(levels) + 4.5)
         for (layer, y, width), _ in ends.get(net, []):
             kind = {"metal2": "m23", "metal4": "m34", "metal5": "m35", "topmetal1": "m3t"}[layer]
             if layer in ("metal2", "metal4"):
@@ -348,7 +349,7 @@ for kind, pattern, devices in ROWS:
     widest = max(widest, width)
 # the resistor row beside the device rows, clear of their tracks
 top_y, sense = resistor_array(widest + 8.0, base + 10.0)
-lines = spines(max(y, top_y) + 2.0)
+lines = spines()
 for net in PORTS.split():
     box = lines[net]
     label("metal3", net, db.DBox(box.left, box.top - 4, box.right, box.top))
