@@ -293,6 +293,26 @@ Replica overshoot grows with the layout
    overshoot rose from 5.8% to 7.6% at ff_cold in the 2.5 Gb/s setting. The row allows 10%, so
    the layout was kept.
 
+First offset_amplifier open in LVS and DRC
+   The low-pass capacitors' top plates met their TopMetal1 straps only along an edge, and the
+   right capacitor's bottom-plate stack lay past the end of the vss track, so LVS found three nets
+   more than the schematic. One-column stacks to TopMetal1 left Metal4 under its minimum area
+   (M4.d), and the Via1s that tied each row's tap overlapped the source strips' own (V1.a, V1.b).
+   The straps now overlap the plates, each bottom-plate stack sits on the array's inner side over
+   the track, the stacks are two by two, and the taps are tied through the source strips alone.
+   The Metal2 to Metal4 stacks of the compacted cell then left Metal3 under its minimum area
+   (M3.d), and each got a Metal3 pad.
+
+Sense low-pass corner lowered by the drawing
+   On the schematic the divider and low-pass corner is 5.02 MHz at ss_hot (7.11 MHz at ff_cold).
+   Drawn with the resistor row above the device rows it fell to 4.31 MHz, and to 4.12 MHz once the
+   resistor row moved beside the device rows with its exits on Metal4, against 4 MHz for the row
+   ``sense_corner``: every Metal3 spine ran the whole cell's height, about 400 um on inp and on
+   inn. Each spine now spans only its own connections, and the corner is 4.49 MHz at ss_hot
+   (``signoff sim signoff/offset_amplifier.toml sense_filter --corner ss_hot``, each step). The
+   rest of the loss is the resistor bodies' capacitance to the substrate, which the extraction
+   adds to the units of the dividers.
+
 Model
 -----
 
