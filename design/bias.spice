@@ -17,10 +17,4 @@ xmo1 iref_tia vp vdd vdd sg13_lv_pmos w=80u l=2u ng=8 $ saturated to vdd - 0.35 
 xmo2 iref_ctle vp vdd vdd sg13_lv_pmos w=80u l=2u ng=8
 xmo3 iref_ota vp vdd vdd sg13_lv_pmos w=80u l=2u ng=8
 xmo4 iref_la vp vdd vdd sg13_lv_pmos w=80u l=2u ng=8
-
-* wire loads, 0.1 fF/um
-cw_vp vp vss 20f $ 200 um gate line along the mirrors
-cw_vn vn vss 3f $ 30 um
-cw_vs vs vss 3f $ 30 um
-cw_xs xs vss 1f $ 10 um
 .ends
