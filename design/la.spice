@@ -1,21 +1,5 @@
 * the swing-replica loop in two parts, amplifier side vg3 and replica side vgr, joined by the user, so that a testbench can break it
 .subckt la vdd vss inp inn outp outn iref vg3 vgr
-* wire loads at 0.1 fF/um
-cw_iref iref vss 6f $ 60 um to the tail gates
-cw_o1p o1p vss 2f $ 20 um
-cw_o1n o1n vss 2f
-cw_o2p o2p vss 2f
-cw_o2n o2n vss 2f
-cw_t1 t1 vss 1f $ 10 um
-cw_t2 t2 vss 1f
-cw_t3 t3 vss 1f
-cw_vg3 vg3 vss 4f $ 40 um
-cw_yr yr vss 2f $ 20 um
-cw_tap tap vss 2f $ 20 um
-cw_pr pr vss 1f $ 10 um
-cw_pb pb vss 1f
-cw_da da vss 1f
-cw_tota tota vss 1f
 
 * reference
 xmref iref iref vss vss sg13_lv_nmos w=20u l=0.5u ng=4 $ 2.5 uA/um, low vdsat for the tails
