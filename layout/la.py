@@ -25,9 +25,11 @@ STAGES = [
 # the replica's four units in series, between the output loads that they copy
 REPLICA_CHAIN = ["yr", "r1", "r2", "r3", "vss"]
 
-# vertical lines in the column: each tail on the axis, each stage's inputs and outputs either side
-SPINE = {"inner": 0.6, "outer": 1.2}
+# vertical lines in the column: each stage's inputs and outputs either side of the axis
+SPINE = {"inner": 0.45, "outer": 1.25}
+# each tail rises on both sides of the pair rows, clear of the signal lines
 TAIL_METAL = {"t1": 3, "t2": 4, "t3": 5}
+TAIL_X = 3.0
 IREF_SPINE = -6.0
 
 # the swing replica's amplifier, bottom to top: (kind, pattern, letters, finger, length, gates on the bottom)
@@ -239,9 +241,10 @@ def stage(spec, y):
     first = y + ROW_GAP
     for pattern in spec["rows"]:
         strips, bars, active = row("nmos", pattern, units, spec["finger"], "0.13u", 0.0, y + ROW_GAP, below="B")
-        tracks(strips, active, f"{spec['B'][1]} {tail} {spec['A'][1]}")
+        placed = tracks(strips, active, f"{spec['B'][1]} {tail} {spec['A'][1]}")
+        hline(tail, 2, placed[tail].center().y, -TAIL_X - 0.3, TAIL_X + 0.3)
         y = active.top
-    return first, y
+    return first, y, placed
 
 
 def loads(spec, y, spine):
@@ -283,31 +286,36 @@ def loads(spec, y, spine):
     for net, pad in uppers:
         if net == "yr":
             hline(net, 2, pad.center().y, pad.left, bus_x(net) + 0.3)
+    # the last stage's outputs rise in the gaps beside the replica's units
+    if "R" in letters:
+        last = max(i for i, letter in enumerate(letters) if letter == "R")
+        spine = (lowers[last][1].right + lowers[last + 1][1].left) / 2
     # the loads' lower pads reach the stage's output lines on metal2, alike on both sides
     level = lowers[0][1].center().y
     for side, net in ((-1, spec["P"]), (1, spec["N"])):
         xs = [pad.center().x for n, pad in lowers if n == net] + [side * spine]
-        hline(net, 2, level, min(xs) - 0.4, max(xs) + 0.4, 0.26)
+        hline(net, 2, level, min(xs) - 0.2, max(xs) + 0.2, 0.26)
     hline("vdd", 2, rail, uppers[0][1].left, bus_x("vdd") + 0.3, 0.6)
-    return rail, uppers
+    return rail, uppers, spine
 
 
 def column(band):
     """The stages above the band, with their lines up the column; returns the replica's top pad and the column's top."""
     y, inputs, start = band["top"], ("inp", "inn"), {}
     for index, spec in enumerate(STAGES):
-        first, last = stage(spec, y)
+        first, last, placed = stage(spec, y)
         near, far = (SPINE["outer"], SPINE["inner"]) if index % 2 == 0 else (SPINE["inner"], SPINE["outer"])
         for side, net in zip((-1, 1), inputs):
             vline(net, 3, side * near, start.get(net, band["bottom"] - 2.0), last + 0.7)
         tail = spec["tail"]
-        vline(tail, TAIL_METAL[tail], 0.0, band[tail].bottom, last, 0.4)
-        rail, uppers = loads(spec, last + ROW_GAP + 0.6, far)
+        for side in (-1, 1):
+            vline(tail, TAIL_METAL[tail], side * TAIL_X, band[tail].bottom, placed[tail].top + 0.2, 0.4)
+        rail, uppers, out_x = loads(spec, last + ROW_GAP + 0.6, far)
         inputs = (spec["P"], spec["N"])
         for net in inputs:
             start[net] = first - 0.5
         y = rail + 0.6
-    return start, inputs, uppers, y
+    return placed, out_x, inputs, uppers, y
 
 
 # the swing replica beside the column
@@ -457,7 +465,7 @@ def label(net, level, shape):
 
 def main():
     band = tail_band(0.0)
-    start, outputs, uppers, column_top = column(band)
+    placed, out_x, outputs, uppers, column_top = column(band)
     replica_top = divider(replica(pole_cap(band["bottom"])))
     top_edge = max(column_top, replica_top)
     for net in BUSES.split():
@@ -470,8 +478,11 @@ def main():
     wire("vss", 1, box(pad.center().x - 0.2, pad.top - 0.1, pad.center().x + 0.2, upper.bottom + 0.1))
     # the outputs leave the top edge and the inputs the bottom, alike on both sides
     for side, net in zip((-1, 1), outputs):
-        label(net, 3, box(side * SPINE["inner"] - 0.15, ring.top - 0.3, side * SPINE["inner"] + 0.15, ring.top))
-        vline(net, 3, side * SPINE["inner"], start[net], ring.top)
+        track = placed[net]
+        hline(net, 2, track.center().y, side * out_x - 0.3, side * out_x + 0.3, track.height())
+        hline(net, 2, track.center().y, track.left if side < 0 else track.right, side * out_x, track.height())
+        vline(net, 3, side * out_x, track.bottom, ring.top)
+        label(net, 3, box(side * out_x - 0.15, ring.top - 0.3, side * out_x + 0.15, ring.top))
     for side, net in zip((-1, 1), ("inp", "inn")):
         vline(net, 3, side * SPINE["outer"], ring.bottom, band["bottom"])
         label(net, 3, box(side * SPINE["outer"] - 0.15, ring.bottom, side * SPINE["outer"] + 0.15, ring.bottom + 0.3))
