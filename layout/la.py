@@ -44,6 +44,8 @@ REPLICA_ROWS = [
 DIVIDER = "D A A A A A A B B D"
 DIVIDER_UNITS = {"A": ("26.5u", ["vdd", "n1", "n2", "n3", "n4", "n5", "tap"]), "B": ("25u", ["tap", "m1", "vss"])}
 POLE_CAP = ("36.5u", "36.5u")
+# the capacitor's site, so that the rows above it stand where they do whatever its size
+CAP_SITE = 38.0
 
 # buses of the channel between the column and the replica, left to right
 BUSES = "vss vdd iref vgr vg3 pr yr pb tota da tap"
@@ -388,11 +390,12 @@ def pole_cap(y):
     put(cap, REPLICA_X + 0.6, y)
     plate = shapes(cap, (126, 0), REPLICA_X + 0.6, y)[0]
     lower = shapes(cap, METALS[5], REPLICA_X + 0.6, y)[0]
+    assert lower.top <= y + CAP_SITE, "the capacitor overruns its site"
     wire("vss", 5, lower)
     wire("vg3", 6, plate)
     hline("vg3", 6, plate.center().y, bus_x("vg3") - 1.0, plate.left + 1.0, 1.8)
     hline("vss", 3, lower.bottom + 1.0, bus_x("vss") - 0.3, lower.left + 2.0, 0.6)
-    return lower.top
+    return y + CAP_SITE
 
 
 # guard ring
