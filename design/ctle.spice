@@ -1,17 +1,4 @@
 .subckt ctle vdd vss rate inp inn outp outn iref
-* wire loads at 0.1 fF/um
-cw_iref iref vss 8f $ 80 um to the tail gates
-cw_rateb rateb vss 3f $ 30 um
-cw_o1p o1p vss 2f $ 20 um
-cw_o1n o1n vss 2f
-cw_o2p o2p vss 2f
-cw_o2n o2n vss 2f
-cw_s1p s1p vss 1f $ 10 um
-cw_s1n s1n vss 1f
-cw_s2p s2p vss 1f
-cw_s2n s2n vss 1f
-cw_s3p s3p vss 1f
-cw_s3n s3n vss 1f
 
 * reference
 xmref iref iref vss vss sg13_lv_nmos w=20u l=0.5u ng=4 $ 2.5 uA/um, low vdsat for the tails
