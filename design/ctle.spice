@@ -43,9 +43,9 @@ xrl3p vdd outp vss rppd w=2u l=3u $ 420 ohm, drives the la input
 xrl3n vdd outn vss rppd w=2u l=3u
 xrs3 s3p s3n vss rppd w=2u l=4.2u $ 580 ohm, 1 + gm*r/2 near 2.6
 xcs3 s3p s3n cap_cmim w=17.5u l=17.5u $ 460 fF, zero near 0.6 GHz
-xcl3p outp y3p cap_cmim w=12.4u l=12.4u $ 230 fF, load pole near 1.25 GHz at 1.25 Gb/s
+xcl3p outp y3p cap_cmim w=10u l=10u $ 150 fF, load pole near 1.7 GHz at 1.25 Gb/s; 230 fF left the rise under 5 dB/dec at ss_cold and ff_cold
 xsw3p y3p rate vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ source at vdd, under 200 ohm at ss_hot
-xcl3n outn y3n cap_cmim w=12.4u l=12.4u
+xcl3n outn y3n cap_cmim w=10u l=10u
 xsw3n y3n rate vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
 xk3p y3p rateb outp vdd sg13_lv_pmos w=1u l=0.13u
 xk3n y3n rateb outn vdd sg13_lv_pmos w=1u l=0.13u

@@ -293,6 +293,23 @@ Replica overshoot grows with the layout
    overshoot rose from 5.8% to 7.6% at ff_cold in the 2.5 Gb/s setting. The row allows 10%, so
    the layout was kept.
 
+CTLE's rise short of 5 dB per decade at 1.25 Gb/s
+   The CTLE's own row, ``ctle_rise`` (gain rise from 100 MHz to 1 GHz in the whole chain, 5 to
+   10 dB per decade in each setting), was missed in the 1.25 Gb/s setting by the schematic itself,
+   4.70 dB/dec at ss_cold and 4.80 at ff_cold, and by the first drawn cell, 4.29 and 4.69
+   (``signoff run signoff/ctle.toml``). The third stage's switched load capacitors (230 fF) put its
+   load pole near 1.25 GHz, which takes the rise away below 1 GHz. A larger first-stage switched
+   capacitor (15.5 um side for 13.3 um) left ss_cold at 4.82 on the schematic. The load
+   capacitors are now 150 fF (10 um side): 5.48 at ss_cold and 5.47 at ff_cold on the drawn cell,
+   the 2.5 Gb/s setting unchanged (5.23 at ff_cold, its least).
+
+CTLE's drawn rise below the schematic's
+   The first drawn CTLE lost up to 0.6 dB/dec against the schematic. Its output tracks ran beside
+   tail and gate straps, and pairs 2 and 3 were drawn as one-finger units, which doubled the drain
+   junction area on o2 and on the outputs. The output tracks now run between quiet lines on the
+   outer levels of each row, the input straps lie 1.4 um apart, and pairs 2 and 3 are two-finger
+   units with shared drains; the loss is 0.1 to 0.4 dB/dec.
+
 First offset_amplifier open in LVS and DRC
    The low-pass capacitors' top plates met their TopMetal1 straps only along an edge, and the
    right capacitor's bottom-plate stack lay past the end of the vss track, so LVS found three nets

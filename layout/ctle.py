@@ -51,7 +51,7 @@ UNITS = {
 DUMMIES = {"keeper": "switch", "pkeeper": "pswitch"}
 RESISTORS = {"rs1": ("rsil", "0.5u", "27u"), "rs2": ("rppd", "2u", "1.8u"), "rs3": ("rppd", "2u", "4.2u"),
              "rl1": ("rppd", "1u", "2.55u"), "rl2": ("rppd", "1u", "2.4u"), "rl3": ("rppd", "2u", "3u")}
-CAPACITORS = {"cs1": 17.2, "cx1": 13.3, "cs2": 27.0, "cs3": 17.5, "cl3": 12.4}
+CAPACITORS = {"cs1": 17.2, "cx1": 13.3, "cs2": 27.0, "cs3": 17.5, "cl3": 10.0}
 
 # metal3 tracks up the cell: p nets left of the axis, n nets mirrored right of it; each stage output runs between
 # quiet tracks
