@@ -60,10 +60,15 @@ sim: all
 
 # pictures of the drawn cells for the datasheet
 layout-plots: doc/tia_core_layout.png doc/ota_pair_layout.png doc/ctle_layout.png doc/la_layout.png doc/bias_layout.png \
-	doc/offset_amplifier_layout.png
+	doc/offset_amplifier_layout.png doc/cells_layout.png
 
 doc/%_layout.png: $(GDS)/%.gds doc/plot_layout.py
 	$(KLAYOUT) -rd gds=$< -rd png=$@ -r doc/plot_layout.py
+
+# every drawn cell side by side at one scale, in the order of the signal
+CELLS_SHOWN := tia_core ctle la ota_pair offset_amplifier bias
+doc/cells_layout.png: $(CELLS_SHOWN:%=$(GDS)/%.gds) doc/plot_layout.py
+	$(KLAYOUT) -rd gds="$(CELLS_SHOWN:%=$(GDS)/%.gds)" -rd png=$@ -r doc/plot_layout.py
 
 # the named runs that the datasheet's plots draw from, each at all four corners;
 # every sim of a bench empties that bench's folder first
