@@ -2,9 +2,10 @@ Viello datasheet
 ================
 
 Viello receives PRBS or NRZ light on an on-chip p-well/deep n-well photodiode and delivers limited
-differential data to a sampler at 1.25 or 2.5 Gb/s. The TIA core and the offset loop's input pair
-are drawn, and every figure below is simulated with their extracted netlists (capacitance only) and
-the other blocks as schematics with estimated wire loads ("extracted core"). The corners are tt
+differential data to a sampler at 1.25 or 2.5 Gb/s. Every block but the TIA's periphery is drawn
+(tia_core, ctle, la, ota_pair, offset_amplifier and bias), and the figures below are simulated with
+their extracted netlists (capacitance only), with the TIA's periphery and the wires between the cells
+as schematics with estimated loads; a figure from an earlier run says so. The corners are tt
 (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), with
 slow and fast resistors and capacitors at the extremes. The sensitivity comes from the noise and
 ISI model of ``doc/model.rst``, whose parameters are AC and ``.noise`` runs of the same netlists at
@@ -42,7 +43,7 @@ Operation
 the TIA's feedback, so the feedback falls from 2.4 kOhm to about 1.2 kOhm, and leaves the CTLE at
 its 2.5 Gb/s boost. Low (1.25 Gb/s) keeps the 2.4 kOhm feedback, adds degeneration capacitance to
 the first CTLE stage, which moves its zero from about 0.95 to 0.43 GHz, and adds load capacitance to
-the third, which puts a pole near 1.25 GHz. In either setting the idle switch nodes are held: the
+the third, which puts a pole near 1.7 GHz. In either setting the idle switch nodes are held: the
 2.5 Gb/s setting shorts the idle capacitors. The offset loop senses the LA output and sinks the
 mean photocurrent at the TIA input from dark to 150 uA mean, which is about 250 uApp at 10 dB
 extinction, and removes the chain's offsets with it. Light makes ``outp - outn`` positive.
@@ -187,9 +188,9 @@ offset term and within a sampling window of +-0.1 UI, are in ``doc/model.rst``.
 
 The design holds the 2.5 Gb/s sensitivity to a target of 19.5 uApp at every corner
 (``sensitivity_target``), and the worst within the +-0.1 UI window to 22.5 uApp
-(``sensitivity_window``). Each target is the worst corner's figure at the time it was set with a
-margin of about 15%, left for the extraction of the CTLE and the LA, which are still schematics.
-The specification's limit is 80 uApp.
+(``sensitivity_window``). Each target is the worst corner's figure at the time it was set, with
+the core alone drawn, with a margin of about 15% that was left for the extraction of the CTLE and
+the LA, which are now drawn. The specification's limit is 80 uApp.
 
 Curves
 ------
@@ -230,8 +231,8 @@ differential input, supply) and mismatch samples, in the unit of its limit. "not
 corner where the row sets no limit. ``oc_loop_stability_ss_cold_hv`` is the offset loop at the
 ss_cold devices, passives and temperature with the supply raised to 1.32 V. The values are those
 of one ``signoff run signoff/viello.toml`` on the sources of this version, which ended SIGNOFF
-PASS, written into the table by ``make table`` (``doc/rows.py``). "Extracted core" is the chain
-with tia_core and ota_pair extracted and the other blocks as schematics.
+PASS, written into the table by ``make table`` (``doc/rows.py``). The line above the table names
+the cells that the run extracted, and each row's source counts them.
 
 .. include:: rows.rst
 
@@ -337,9 +338,10 @@ Blocks
    * - la
      - three CML stages with rppd loads; the last stage's tail is set by a swing replica held at
        0.24 of vdd
-   * - offset_loop, ota_pair
+   * - offset_loop: ota_pair and offset_amplifier
      - rppd sense dividers to about 0.55 of the LA output, an RC low-pass, a two-stage Miller OTA
-       around an 80 um2 NMOS pair, and an RC output filter at vcan
+       around an 80 um2 NMOS pair (ota_pair), and an RC output filter at vcan; every device but the
+       pair is in offset_amplifier
    * - bias
      - constant-gm core with an rppd resistor, a start-up branch, and four PMOS outputs of 50 uA
        at tt (30 uA at ss_cold, 51 uA at ss_hot)
