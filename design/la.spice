@@ -5,18 +5,18 @@
 xmref iref iref vss vss sg13_lv_nmos w=20u l=0.5u ng=4 $ 2.5 uA/um, low vdsat for the tails
 
 * stage 1
-xt1 t1 iref vss vss sg13_lv_nmos w=280u l=0.5u ng=56 $ 700 uA
-xm1p o1n inp t1 vss sg13_lv_nmos w=30u l=0.13u ng=6 $ 12 uA/um
+xt1 t1 iref vss vss sg13_lv_nmos w=340u l=0.5u ng=68 $ 850 uA, more current into smaller loads for bandwidth
+xm1p o1n inp t1 vss sg13_lv_nmos w=30u l=0.13u ng=6 $ 14 uA/um
 xm1n o1p inn t1 vss sg13_lv_nmos w=30u l=0.13u ng=6
-xrl1p vdd o1p vss rppd w=1u l=2.5u $ 700 ohm, 0.49 V swing
-xrl1n vdd o1n vss rppd w=1u l=2.5u
+xrl1p vdd o1p vss rppd w=1u l=2.1u $ 610 ohm, 0.52 V swing
+xrl1n vdd o1n vss rppd w=1u l=2.1u
 
 * stage 2
-xt2 t2 iref vss vss sg13_lv_nmos w=200u l=0.5u ng=40 $ 500 uA
-xm2p o2n o1p t2 vss sg13_lv_nmos w=20u l=0.13u ng=6 $ 12 uA/um
+xt2 t2 iref vss vss sg13_lv_nmos w=240u l=0.5u ng=48 $ 600 uA
+xm2p o2n o1p t2 vss sg13_lv_nmos w=20u l=0.13u ng=6 $ 15 uA/um
 xm2n o2p o1n t2 vss sg13_lv_nmos w=20u l=0.13u ng=6
-xrl2p vdd o2p vss rppd w=1u l=3.5u $ 970 ohm, 0.49 V swing
-xrl2n vdd o2n vss rppd w=1u l=3.5u
+xrl2p vdd o2p vss rppd w=1u l=3u $ 840 ohm, 0.50 V swing
+xrl2n vdd o2n vss rppd w=1u l=3u
 
 * stage 3, tail set by the swing replica
 xt3 t3 vg3 vss vss sg13_lv_nmos w=152u l=0.5u ng=16 $ 8 times the replica

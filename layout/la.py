@@ -19,7 +19,7 @@ STAGES = [
 ]
 # each link's loads stand over its two lines, a dummy between them
 LINK_LOADS = "D P D N D"
-LOADS = [("1u", "2.5u"), ("1u", "3.5u")]
+LOADS = [("1u", "2.1u"), ("1u", "3u")]
 # the last stage's loads below its pair, two units a side, with the replica's four units that copy them outside
 OUT_LOADS = "D R R P P N N R R D"
 OUT_LOAD = ("2u", "11.2u")
@@ -31,11 +31,12 @@ REPLICA_CHAIN = ["yr", "r1", "r2", "r3", "vss"]
 TAIL_ROWS = [
     (2, "D T T T T T T T T R R T T T T T T T T D", "9.5u", {"T": ("vg3", "t3", "vss"), "R": ("vgr", "pr", "vss")},
      "t3 pr vss"),
-    (1, "D T T T T T T T T T T T T T T T T T T T T D", "5u", {"T": ("iref", "t2", "vss")}, "t2 vss"),
-    (1, "D T T T T T T T T T T T T T T T T T T T T D", "5u", {"T": ("iref", "t2", "vss")}, "t2 vss"),
-    (0, "D T T T T T T T T T T T T T T M M M M T T T T T T T T T T T T T T D", "5u",
+    (1, "D T T T T T T T T T T T T T T T T T T T T T T T T D", "5u", {"T": ("iref", "t2", "vss")}, "t2 vss"),
+    (1, "D T T T T T T T T T T T T T T T T T T T T T T T T D", "5u", {"T": ("iref", "t2", "vss")}, "t2 vss"),
+    (0, "D T T T T T T T T T T T T T T T T T M M M M T T T T T T T T T T T T T T T T T D", "5u",
      {"T": ("iref", "t1", "vss"), "M": ("iref", "iref", "vss")}, "t1 iref vss"),
-    (0, "D T T T T T T T T T T T T T T T T T T T T T T T T T T T T D", "5u", {"T": ("iref", "t1", "vss")}, "t1 vss"),
+    (0, "D T T T T T T T T T T T T T T T T T T T T T T T T T T T T T T T T T T D", "5u",
+     {"T": ("iref", "t1", "vss")}, "t1 vss"),
 ]
 
 # the swing replica's amplifier, bottom to top: (kind, pattern, letters, finger, length, gates on the bottom)
