@@ -310,6 +310,25 @@ CTLE's drawn rise below the schematic's
    outer levels of each row, the input straps lie 1.4 um apart, and pairs 2 and 3 are two-finger
    units with shared drains; the loss is 0.1 to 0.4 dB/dec.
 
+LA's extracted bandwidth under its row
+   The LA's own row, ``la_bandwidth``, asks 1.795 GHz of the cell in the chain: the schematic's worst
+   figure when the row was set, 1.889 GHz at ss_cold with the estimated wire loads, less 5% for the
+   wiring. The first drawn LA, its three stages in one column with their loads above and the tails
+   in a band below, gave 1.605 GHz at ss_cold and 1.683 at ss_hot (``signoff run
+   signoff/la.toml``): 12.6 fF of wiring on o1p, 8.2 fF on o2p, 5.6 fF on outp. Moving the tails'
+   lines to both sides of the pairs gained 0.015 GHz. Redrawn along the signal, the pairs side by
+   side, each link's lines 3.8 um apart rising straight into their loads, the tails in a band below
+   each centred on its pair and on another metal than the drains, it gave 1.665 GHz (o1p 8.2 fF,
+   o2p 6.1 fF, outp 3.5 fF). The rest is in the pair cells themselves: every drain and source of a
+   0.13 um finger carries a full-height Metal1 strip, about 0.1 fF per um of pair width, which no
+   wire load estimate held; removing every other wiring capacitor on the six signal nodes would
+   have given only 1.786 GHz. The first two stages now take 20% more tail current (68 and 48
+   fingers, 850 and 600 uA by the mirror ratio) into 14% smaller loads (610 and 840 Ohm), which
+   keeps each swing within 3%: 1.852 GHz and 15.13 dB at ss_cold on the drawn cell, against
+   1.795 GHz and 14.79 dB. The tails keep 228, 193 and 173 mV above saturation at ss_cold; at
+   ss_hot, where the bias is 51.5 uA, they keep 104, 53 and 96 mV (118, 72 and 100 mV before), under
+   the 150 mV that the plan sets at ss_cold.
+
 First offset_amplifier open in LVS and DRC
    The low-pass capacitors' top plates met their TopMetal1 straps only along an edge, and the
    right capacitor's bottom-plate stack lay past the end of the vss track, so LVS found three nets
@@ -374,8 +393,8 @@ Departures from the plan
 
 These are not failures of a row, and each is a first-cut result that the next work may revisit.
 
-- The LA gives 17.6 dB at tt against the planned 26 dB. Each stage's gain is limited by headroom
-  at ss_hot and by the output common mode near vdd. The eyes stay limited at every corner (379 mV
+- The LA gives 17.4 dB and 2.07 GHz at tt, drawn, against the planned 26 dB and 2.5 GHz. Each
+  stage's gain is limited by headroom at ss_hot and by the output common mode near vdd. The eyes stay limited at every corner (379 mV
   or more at 2.5 Gb/s), so no row depends on it.
 - The replica's standing sink carries 7.2 to 11.8 uA over the corners (14 to 24 uA in main-stage
   units) against the plan's 15 uA or more, and the chain's offset is larger than the plan's 10 uA

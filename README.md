@@ -105,13 +105,15 @@ everything that CI does.
 
 | Folder | Contents |
 |---|---|
-| design | one block a file: tia_core, tia, ctle, ota_pair, offset_loop (with the OTA's tail bias, ota_bias), la, bias and the top viello |
+| design | one block a file: the leaves tia_core, ctle, ota_pair, offset_amplifier (with the OTA's tail bias, ota_bias), la and bias, and the parents tia, offset_loop and the top viello |
 | bench | the testbenches, the chain's common fixture (`chain.spice`) and the bench fixtures (photodiode model, sampler load) |
 | measure | stimulus generator and the measurements that the benches' post scripts run |
 | model | the noise and ISI model and its two command benches, sensitivity and model_check |
-| layout | one klayout.db script for each drawn cell (tia_core, ota_pair) |
-| signoff | the sign-off configuration, the specification's limits and the open items |
+| layout | one klayout.db script for each drawn cell: tia_core, ctle, la, ota_pair, offset_amplifier, bias |
+| signoff | the sign-off configurations (the chain and one for each drawn cell), the specification's limits and the open items |
 | crossed | the crossed corners and the configuration that adds them and the dark case's bench, run only by make |
+| tests | tests of the measurement and model code, their cases and the planted faults |
+| doc | datasheet, model, design review, failure log, and the scripts that draw their plots and table |
 
 Each block, its files and what judges it:
 
@@ -119,11 +121,10 @@ Each block, its files and what judges it:
 |---|---|---|---|---|
 | TIA core: main and replica stages, feedback, sinks | design/tia_core.spice | layout/tia_core.py, signoff/tia_core.toml | tia_bw, tia_step, dark_margin | tia_bandwidth, tia_stability, replica_stability |
 | TIA periphery: replica dummy, reference low-pass, rate inverter, bias mirrors | design/tia.spice | schematic | tia_step | replica_stability |
-| CTLE | design/ctle.spice | schematic | noise_2g5, noise_1g25, sensitivity | noise_2g5, noise_1g25, sensitivity_target |
-| LA | design/la.spice | schematic | la_loop, eye_2g5, eye_1g25 | la_replica_stability, the eye rows |
+| CTLE | design/ctle.spice | layout/ctle.py, signoff/ctle.toml | ctle_rise, noise_2g5, noise_1g25, sensitivity | ctle_rise, noise_2g5, noise_1g25, sensitivity_target |
+| LA | design/la.spice | layout/la.py, signoff/la.toml | la_ac, la_loop, eye_2g5, eye_1g25 | la_gain, la_bandwidth, la_replica_stability, the eye rows |
 | Offset loop's input pair | design/ota_pair.spice | layout/ota_pair.py, signoff/ota_pair.toml | ota_pair_offset, offset | pair_offset, offset |
-| Offset loop | design/offset_loop.spice | schematic | oc_loop, offset, acquire | oc_loop_stability, oc_loop_stability_ss_cold_hv, offset, acquire_* |
-| Bias | design/bias.spice | schematic | bias_startup | bias_startup |
+| Offset amplifier: sense dividers, low-pass, mirror, bias, second stage, filter | design/offset_amplifier.spice | layout/offset_amplifier.py, signoff/offset_amplifier.toml | sense_filter, oc_loop, offset, acquire | sense_corner, oc_loop_stability, oc_loop_stability_ss_cold_hv, offset, acquire_* |
+| Offset loop: the pair and the amplifier wired | design/offset_loop.spice | schematic, with the wire loads between the two | oc_loop | oc_loop_stability |
+| Bias | design/bias.spice | layout/bias.py, signoff/bias.toml | bias_out, bias_startup | bias_current_low, bias_current_high, bias_startup |
 | Top, with the wire loads between blocks | design/viello.spice | schematic | eye_2g5, eye_1g25, eye_3g2, overload_2g5, overload_1g25, sensitivity, model_check | function_*, eye_*, overload_*, power_2g5, sensitivity_*, model_agreement |
-| tests | tests of the measurement and model code, their cases and the planted faults |
-| doc | datasheet, model, design review, failure log, and the scripts that draw their plots and table |
