@@ -7,7 +7,11 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
 PDK_ROOT ?= /opt/pdk
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# every KLayout run in a temporary folder of its own: the kit's PCell library, loaded at each start, writes its
+# preprocessed modules to fixed file names there and deletes them, so two runs at once (the planted faults'
+# builds) lost one
+KLAYOUT := scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+KLAYOUT_END := ; status=$$?; rm -rf "$$scratch"; exit $$status
 
 stimuli := $(STIM)/prbs7_2g5.spice $(STIM)/prbs7_1g25.spice $(STIM)/prbs7_3g2.spice \
 	$(STIM)/prbs7_2g5_overload.spice $(STIM)/prbs7_1g25_overload.spice
@@ -45,7 +49,7 @@ layout: $(layouts)
 
 $(GDS)/%.gds: layout/%.py
 	@mkdir -p $(GDS)
-	$(KLAYOUT) -rd out=$@ -r $<
+	$(KLAYOUT) -rd out=$@ -r $< $(KLAYOUT_END)
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -63,12 +67,12 @@ layout-plots: doc/tia_core_layout.png doc/ota_pair_layout.png doc/ctle_layout.pn
 	doc/offset_amplifier_layout.png doc/cells_layout.png
 
 doc/%_layout.png: $(GDS)/%.gds doc/plot_layout.py
-	$(KLAYOUT) -rd gds=$< -rd png=$@ -r doc/plot_layout.py
+	$(KLAYOUT) -rd gds=$< -rd png=$@ -r doc/plot_layout.py $(KLAYOUT_END)
 
 # every drawn cell side by side at one scale, in the order of the signal
 CELLS_SHOWN := tia_core ctle la ota_pair offset_amplifier bias
 doc/cells_layout.png: $(CELLS_SHOWN:%=$(GDS)/%.gds) doc/plot_layout.py
-	$(KLAYOUT) -rd gds="$(CELLS_SHOWN:%=$(GDS)/%.gds)" -rd png=$@ -r doc/plot_layout.py
+	$(KLAYOUT) -rd gds="$(CELLS_SHOWN:%=$(GDS)/%.gds)" -rd png=$@ -r doc/plot_layout.py $(KLAYOUT_END)
 
 # the named runs that the datasheet's plots draw from, each at all four corners;
 # every sim of a bench empties that bench's folder first

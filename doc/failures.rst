@@ -133,6 +133,20 @@ Closed-loop operating point not found at ss_cold
    refused by its post script. All 16 oc_loop cases and all 240 offset samples (30 for each
    rate at each corner) converge in the runs of ``signoff sim`` at each corner.
 
+Operating point lost in two offset samples with every leaf drawn
+   With tia_core, ctle, la, ota_pair, offset_amplifier and bias extracted, 2 of the offset bench's
+   240 mismatch runs found the closed loop's operating point only by ngspice's transient fallback,
+   which the bench refuses (the CI run on commit 795957f): at ss_cold in the 1.25 Gb/s setting,
+   sample 30, the op converged but the AC analysis's own op did not; at ss_hot in the 1.25 Gb/s
+   setting, sample 25, neither did. ngspice's warnings name a divider unit of the offset amplifier
+   and a resistor of the LA. Three attempts, each run on those two samples' own decks: 50 spice3 gmin
+   steps before the AC analysis mended sample 30 (-0.0429 uA, as the fallback gave) but not sample
+   25; nodesets for the OTA's drains and inputs near the balanced loop lost sample 30's first op as
+   well; 50 gmin steps and 50 source steps from the start lost both. The fallback's figure at
+   sample 25 (-0.194 uA) differs from the one that a converged AC op gave in the second attempt
+   (-0.204 uA), which is why the refusal stays. The row stands in ``signoff/pending`` with the
+   other 238 samples' worst, -0.74 uA at 3 sigma (ss_cold, 2.5 Gb/s), against +-2 uA.
+
 A loop of the wrong sign gave no margin at all
    With the OTA inputs swapped the operating point rails instead of balancing, so the returned
    loop gain is near zero and has no crossing. The loop measurement now reads such a loop as not
