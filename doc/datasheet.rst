@@ -62,15 +62,15 @@ extinction, and removes the chain's offsets with it. Light makes ``outp - outn``
      - 250 uApp, mean 153 uA
    * - Sensitivity at BER 1e-12, model, tt / worst corner
      - see the rows ``sensitivity_*``
-     - 7.74 / 8.11 uApp (ff_cold)
+     - 7.98 / 8.00 uApp (ff_cold)
    * - Midband transimpedance to the last CTLE stage, tt
      - 1.69 kOhm at 158 MHz
-     - 3.51 kOhm at 112 MHz
+     - 3.52 kOhm at 112 MHz
    * - Offset loop unity gain, dark to 150 uA mean, every corner
-     - 12.5 to 152 kHz, margin 69.2 deg or more
-     - 22.0 to 313 kHz, margin 67.3 deg or more
+     - 11.8 to 144 kHz, margin 69.3 deg or more
+     - 20.6 to 298 kHz, margin 67.3 deg or more
    * - Supply power, ss_cold / ff_cold (tt: the row ``power_2g5``)
-     - 5.2 / 12.0 mW
+     - 5.3 / 12.3 mW
      - not measured
 
 The eyes, noise, offset, power, stability, start-up, acquisition and overload rows are in the table
@@ -198,17 +198,20 @@ Curves
 .. figure:: response.png
 
    Response from the photocurrent at tt in both settings (``make model-plots``, from the
-   ``sensitivity`` run's logarithmic AC sweep): the photodiode's ladder, the CTLE's gain, which
-   at tt rises 7.5 dB over the decade from 200 MHz to 2 GHz (about 12 dB per decade at its
-   steepest, between 0.5 and 1 GHz), the chain from the photocurrent to the last CTLE stage, and
-   the ladder and chain together, flat within 1 dB from 1 MHz to 1 GHz at 2.5 Gb/s. The chain
-   curves are relative to their value at 158 MHz and 112 MHz.
+   ``sensitivity`` run's logarithmic AC sweep, with every drawn cell extracted): the photodiode's
+   ladder, the CTLE's gain, which at tt rises 6.7 dB over the decade from 100 MHz to 1 GHz in both
+   settings (about 11 dB per decade at its steepest, between 0.5 and 1 GHz, at 2.5 Gb/s), the chain
+   from the photocurrent to the last CTLE stage, and the ladder and chain together, within -0.1 to
+   +1.1 dB of their 158 MHz value from 1 MHz to 1 GHz at 2.5 Gb/s. The chain curves are relative to
+   their value at 158 MHz and 112 MHz.
 
 .. figure:: eyes.png
 
    Eyes at the sampler input, 80 uApp at 2.5 Gb/s and 40 uApp at 1.25 Gb/s, PRBS7, at tt and at the
    corner of the smallest eye height (``make eye-plots``, from the ``eye_2g5`` and ``eye_1g25``
-   runs at all four corners).
+   runs at all four corners). These traces are from the runs on commit 23656cd, with tia_core and
+   ota_pair alone extracted; the eyes of the present netlists are in the row table (373 mV had
+   become 346 mV at ss_cold, 0.844 UI had become 0.817 UI at ss_hot).
 
 .. figure:: noise_density.png
 
@@ -359,10 +362,19 @@ current from an operating point at the full supply (about 30 uA at ss_cold, 50 u
 Layout
 ------
 
-The TIA core and the OTA's input pair are drawn by the klayout.db scripts ``layout/tia_core.py``
-and ``layout/ota_pair.py`` from the kit's PCells, and ``make`` builds them into ``build/gds/``.
-Each cell has its own configuration, which runs the kit's DRC, LVS against its schematic,
-capacitance extraction and one row on the cell alone at every corner.
+Every block of the chain but the TIA's periphery is drawn, each leaf by its own klayout.db script in
+``layout/`` from the kit's PCells, and ``make`` builds them into ``build/gds/``. Each cell has its
+own configuration, which runs the kit's DRC, LVS against its schematic, capacitance extraction and
+one or two rows on the cell alone at every corner, with the rest of the chain around it as
+schematics, so that the cell is loaded by its real neighbours. The chain's configuration lists the
+six cells with their layouts, so every chain bench simulates their extracted netlists; the wires
+between the cells stay estimated loads in ``design/viello.spice`` and ``design/offset_loop.spice``.
+
+.. figure:: cells_layout.png
+
+   The drawn cells at one scale (``make layout-plots``), left to right: tia_core, ctle, la,
+   ota_pair, offset_amplifier, bias. The offset amplifier's 57 pF of MIM capacitors take most of
+   the area.
 
 .. list-table::
    :header-rows: 1
@@ -383,7 +395,30 @@ capacitance extraction and one row on the cell alone at every corner.
        tracks
      - tia_bandwidth: -3 dB bandwidth of the main TIA in the whole chain with the photodiode, the
        CTLE loaded by the LA, 2.5 Gb/s, at least 1.1 GHz
-     - 1.506 GHz (tt), 1.400 GHz (ss_cold), 1.121 GHz (ss_hot), 2.028 GHz (ff_cold)
+     - 1.506 GHz (tt), 1.401 GHz (ss_cold), 1.121 GHz (ss_hot), 2.029 GHz (ff_cold)
+   * - ctle
+     - 54.9 x 108.3 um
+     - pair 1 ``D A B B A A B B A A B B A D`` of two-finger 10/0.3 um units, six a side; pairs 2
+       and 3 ``D A B A B A B D`` of two-finger units, mirrored about the axis, their centroids one
+       unit apart; tails in four-finger units, common-centroid, the reference diode at the middle of
+       the first stage's; each degeneration resistor and capacitor centred on the axis; each stage's
+       output on Metal3 between quiet tracks, the p side left of the axis and the n side mirrored;
+       dummies at the ends of every row
+     - ctle_rise: rise of the gain from 100 MHz to 1 GHz in the whole chain, in each setting, 5 to
+       10 dB per decade
+     - 6.81 / 6.81 (tt), 5.48 / 6.24 (ss_cold), 7.41 / 8.16 (ss_hot), 5.48 / 5.24 dB/dec (ff_cold),
+       1.25 / 2.5 Gb/s
+   * - la
+     - 107.1 x 74.8 um
+     - each stage's pair interdigitated about its own axis (stages 1 and 2 in two rows,
+       ``D B B A A B B D`` over ``D A A B B A A D``; stage 3 ``D A A B B B B A A D``), the three
+       side by side along the signal; tail rows centred on their pairs, the reference diode at the
+       middle of the first; the third stage's loads either side of the replica's four units in one
+       row of equal 2 um units, ``D P P R R R R N N D``; outp and outn leave on Metal3 lines alike
+     - la_gain and la_bandwidth: gain from the CTLE outputs to the sampler at 100 MHz, and its
+       -3 dB frequency, in the whole chain, at least 14.79 dB and 1.795 GHz
+     - 17.44 dB, 2.07 GHz (tt); 15.13 dB, 1.85 GHz (ss_cold); 16.50 dB, 1.93 GHz (ss_hot);
+       18.61 dB, 2.18 GHz (ff_cold)
    * - ota_pair
      - 69.9 x 9.4 um
      - ``D A B B A D`` of 4/10 um one-finger devices, the right half mirrored, so that each drain
@@ -392,25 +427,67 @@ capacitance extraction and one row on the cell alone at every corner.
      - pair_offset: input offset on the OTA's own tail and mirror diode, 3 sigma of 30 mismatch
        samples, within 3 mV
      - -1.86 to 2.18 mV (mean +- 3 sigma, the same at every corner)
+   * - offset_amplifier
+     - 259.8 x 380.3 um
+     - dividers and low-pass ``D L P N N P P N N P P N N P P N N P P N L D`` of equal 2/106 um
+       rppd units; the mirror's two stacks ``D A1 B1 B2 A2 A3 B3 B4 A4 D``; the sink gate's mirror
+       in halves crossed over two rows, ``D R M D`` over ``D M R B D``; the capacitors as 55 tiles
+       of 26 um in a map by net; a tap under every device row
+     - sense_corner: -3 dB corner from the LA output to the OTA's inputs in the whole chain, 4 to
+       9 MHz
+     - 5.29 MHz (tt), 4.71 MHz (ss_cold), 4.49 MHz (ss_hot), 6.27 MHz (ff_cold)
+   * - bias
+     - 62.4 x 41.2 um
+     - the core's NMOS ``D B B A B B D`` (xmn1 as A, xmn2's four units as B); the outputs and the
+       core's PMOS in two mirrored rows, ``D 1 2 3 4 P Q 4 3 2 1 D`` over
+       ``D 4 3 2 1 Q P 1 2 3 4 D``, each output's centroid at the middle; ntap bars either side of
+       the PMOS rows and a substrate ring
+     - bias_current_low and bias_current_high: the least and the greatest of the four outputs in
+       the whole chain, at least 26.97 and at most 56.68 uA
+     - 49.57 to 49.61 uA (tt), 29.96 to 29.99 uA (ss_cold), 51.48 to 51.53 uA (ss_hot), 46.06 to
+       46.10 uA (ff_cold)
 
-The figures come from ``signoff run signoff/tia_core.toml`` and ``signoff run
-signoff/ota_pair.toml`` in the CI run on commit 23656cd. The planted layout fault of tia_core
-(its input exit drawn beside the output without its vss shield) is caught at ss_hot alone, at
-1.078 GHz, while the other corners keep more than 1.1 GHz. The extracted wiring adds 8.4 fF to the TIA input and 56 fF to its output,
-most of the latter from the bleeds' drain strips. The input node carries the photodiode's 480 fF,
-so it is kept to one short bar across the main gates and a 0.3 um Metal4 exit to the left edge,
-1.0 um from a vss track on either side, which adds 2.9 fF. The parent carries the remaining 30 um
-to the photodiode's pad as ``cw_pd`` (0.1 fF/um).
+The figures come from ``signoff run`` on each cell's configuration in the CI run on commit 274499f.
+
+The extracted wiring on the nets that face a neighbouring cell, from the same run's netlists:
+
+- tia_core: in 8.4 fF, out 56.2 fF;
+- ctle: inp 8.5 fF and inn 7.9 fF from the TIA, outp 14.7 fF and outn 15.2 fF to the LA;
+- la: inp 3.3 fF, inn 3.8 fF, outp 3.5 fF, outn 3.3 fF;
+- ota_pair: inp 25.2 fF, inn 25.8 fF, d1 14.3 fF, d2 14.3 fF, tail 14.9 fF;
+- offset_amplifier: senp and senn 1.1 fF each, inp 48.0 fF, inn 41.2 fF, d1 109 fF, d2 125 fF
+  and vcan 394 fF, the last three mostly their capacitors' plates and tile joints;
+- bias: iref_tia 16.7 fF, iref_ctle 17.3 fF, iref_ota 17.4 fF, iref_la 17.2 fF.
+
+
+In tia_core the extracted wiring adds 8.4 fF to the TIA input and 56 fF to its output, most of the
+latter from the bleeds' drain strips. The input node carries the photodiode's 480 fF, so it is kept
+to one short bar across the main gates and a 0.3 um Metal4 exit to the left edge, 1.0 um from a vss
+track on either side, which adds 2.9 fF. The parent carries the remaining 30 um to the photodiode's
+pad as ``cw_pd`` (0.1 fF/um). The planted layout fault of tia_core (its input exit drawn beside the
+output without its vss shield) is caught at ss_hot alone.
 
 In ota_pair the drains carry 14.30 fF (d1) and 14.31 fF (d2) of extracted wiring: 6.69 and 6.72 fF
 to vss, 6.01 fF each to the tail, 0.73 fF each to their own side's gate and 0.40 fF each to the
-other side's, and 0.46 fF between them. The straps of the first layout spanned only their own
-fingers and gave 6.69 fF on d1 against 3.29 fF on d2. The bench feeds the pair's tail from the
-bias block through ``ota_bias`` and holds both drains on a copy of the first stage's mirror diode,
-which sits 0.457 V (tt), 0.488 V (ss_cold), 0.478 V (ss_hot) and 0.429 V (ff_cold) under vdd, as
-the mirror does in the closed loop. The tail carries 93.0 nA (tt), 48.5 nA (ss_cold), 90.5 nA
-(ss_hot) and 94.0 nA (ff_cold); these are the means of the 30 samples; the offset's 3 sigma hardly moves with
-it, since the pair runs in weak inversion.
+other side's, and 0.46 fF between them. The bench feeds the pair's tail from the bias block through
+``ota_bias`` and holds both drains on a copy of the first stage's mirror diode, as the mirror does
+in the closed loop; the offset's 3 sigma hardly moves with the corner, since the pair runs in weak
+inversion.
+
+The LA's drawn bandwidth lost most to the Metal1 strips that the kit's PCells put on every drain
+and source of its 0.13 um pairs, about 0.1 fF per um of pair width, which the schematic's estimated
+wire loads had left out. Its stages stand side by side along the signal with each link's lines
+apart, and its first two stages take 20% more tail current into smaller loads than in the first
+cut, to keep its bandwidth row. The CTLE keeps each stage's output between quiet tracks, and its
+1.25 Gb/s load capacitors were made smaller to keep its rise row (``doc/failures.rst``).
+
+In offset_amplifier the sense divider's and low-pass resistors lie in one row, each side's units
+interleaved in pairs with the other's about the middle, the low-pass units at the two ends; the
+capacitors are 26 um tiles grouped by net (36 for vcan, 8 for the Miller capacitor, 7 for the
+mirror's capacitor to vdd, 4 for the sink gate's filter). Its nets reach vertical Metal3 lines at
+the left edge, each line spanning only its own connections. The low-pass nodes carry 48.0 fF
+(inp) and 41.2 fF (inn) of wiring, unequal because the right unit's track crosses the row to the
+lines; against their 0.38 pF capacitors that moves the two corners by under 2%.
 
 Extraction is capacitance only. One exploratory run of the earlier ``tia_bw``, with the CTLE
 unloaded, with resistance extracted as well (``parasitics = "rc"``) gave 1.07 GHz at ss_hot, under
@@ -422,7 +499,30 @@ Magic's resistance extraction, was not examined further, so that figure is neith
    tia_core (``make layout-plots``): rsil array above, input array with the sinks and rate
    switches in the middle, bleed rows below.
 
+.. figure:: ctle_layout.png
+
+   ctle: the three stages from the bottom up, each pair below its tails, its degeneration network
+   and its loads, its capacitors over its rows; the first stage's rate switches in the row above its
+   tails, the third stage's in the PMOS row under its loads.
+
+.. figure:: la_layout.png
+
+   la: the three pairs side by side at the top left with the first two stages' loads above them,
+   the third stage's loads and the replica's units in one row below, the tails in a band at the
+   bottom; right of the bus channel the swing replica's amplifier, its divider and its 2 pF
+   capacitor.
+
 .. figure:: ota_pair_layout.png
 
-   ota_pair (``make layout-plots``): the gate straps above the row, the drain and tail straps
-   over the channels, substrate ring.
+   ota_pair: the gate straps above the row, the drain and tail straps over the channels,
+   substrate ring.
+
+.. figure:: offset_amplifier_layout.png
+
+   offset_amplifier: the capacitor tiles below, the device rows above them with the resistor row
+   beside, the Metal3 lines at the left edge.
+
+.. figure:: bias_layout.png
+
+   bias: the two mirrored PMOS rows of the outputs and the core, the core's NMOS pair and the
+   start-up below, the rppd resistor along the bottom, substrate ring.

@@ -138,7 +138,7 @@ Figures
 -------
 
 From the ``sensitivity`` bench (all four corners) and the ``model_check`` bench (tt) of the run that
-made ``doc/rows.rst`` (``signoff run signoff/viello.toml`` on commit 23656cd), extracted core. The
+made ``doc/rows.rst`` (``signoff run signoff/viello.toml`` on commit 274499f), with every drawn cell extracted. The
 rows ``sensitivity_2g5``, ``sensitivity_target`` and ``sensitivity_window`` hold the first two
 columns; the others are printed beside them.
 
@@ -153,39 +153,38 @@ columns; the others are printed beside them.
      - within 0.1 UI
      - without offset
    * - tt
-     - 16.198 uApp
-     - 18.837 uApp
-     - 11.890 uApp
-     - 7.737 uApp
-     - 8.276 uApp
-     - 3.619 uApp
+     - 15.415 uApp
+     - 18.781 uApp
+     - 11.068 uApp
+     - 7.975 uApp
+     - 8.725 uApp
+     - 3.833 uApp
    * - ss_cold
-     - 15.428 uApp
-     - 18.195 uApp
-     - 11.037 uApp
-     - 7.599 uApp
-     - 8.278 uApp
-     - 3.428 uApp
+     - 15.140 uApp
+     - 17.748 uApp
+     - 10.559 uApp
+     - 7.774 uApp
+     - 8.637 uApp
+     - 3.601 uApp
    * - ss_hot
-     - 16.380 uApp
-     - 19.901 uApp
-     - 11.791 uApp
-     - 7.906 uApp
-     - 8.728 uApp
-     - 3.507 uApp
+     - 16.230 uApp
+     - 19.457 uApp
+     - 11.384 uApp
+     - 7.898 uApp
+     - 8.916 uApp
+     - 3.630 uApp
    * - ff_cold
-     - 17.441 uApp
-     - 17.894 uApp
-     - 12.876 uApp
-     - 8.113 uApp
-     - 8.590 uApp
-     - 3.798 uApp
+     - 16.481 uApp
+     - 18.642 uApp
+     - 11.971 uApp
+     - 7.996 uApp
+     - 8.176 uApp
+     - 3.868 uApp
 
-At 2.5 Gb/s the worst instant in the window lies 0.1 UI early at tt, ss_cold and ss_hot and
-0.1 UI late at ff_cold; at 1.25 Gb/s it lies early at tt and ss_cold and late at ss_hot and
-ff_cold. The offset term adds 4.3 to 4.6 uApp, 26 to 28% of the sensitivity, at 2.5 Gb/s, and
-4.1 to 4.4 uApp, 53 to 56%, at 1.25 Gb/s; on a flat chain its 4 uA would be 23 to 26% and 49 to
-53%. With the ISI, the offset costs more than on a flat chain.
+At 2.5 Gb/s the worst instant in the window lies 0.1 UI early at every corner; at 1.25 Gb/s it lies
+early at tt, ss_cold and ss_hot and late at ff_cold. The offset term adds 4.4 to 4.9 uApp, 27 to
+30% of the sensitivity, at 2.5 Gb/s, and 4.1 to 4.3 uApp, 52 to 54%, at 1.25 Gb/s; on a flat chain
+its 4 uA would be 24 to 26% and 50 to 51%. With the ISI, the offset costs more than on a flat chain.
 
 .. list-table::
    :header-rows: 1
@@ -200,43 +199,43 @@ ff_cold. The offset term adds 4.3 to 4.6 uApp, 26 to 28% of the sensitivity, at 
      - v_os
      - Eye over main cursor
    * - tt
-     - 1.363 mV
-     - 1.823 mV
-     - 1.352 mV
-     - 1.628 mV
-     - 22.4 nV/rtHz
-     - 1.692 kOhm
-     - 3.38 mV
-     - 0.908
+     - 1.264 mV
+     - 1.669 mV
+     - 1.253 mV
+     - 1.436 mV
+     - 18.4 nV/rtHz
+     - 1.694 kOhm
+     - 3.39 mV
+     - 0.938
    * - ss_cold
-     - 0.909 mV
-     - 1.488 mV
-     - 0.888 mV
-     - 1.056 mV
-     - 13.4 nV/rtHz
-     - 1.241 kOhm
+     - 0.837 mV
+     - 1.455 mV
+     - 0.816 mV
+     - 0.928 mV
+     - 10.8 nV/rtHz
+     - 1.242 kOhm
      - 2.48 mV
-     - 0.930
+     - 0.903
    * - ss_hot
-     - 1.505 mV
-     - 2.032 mV
-     - 1.491 mV
-     - 1.747 mV
-     - 22.0 nV/rtHz
-     - 1.999 kOhm
-     - 4.00 mV
-     - 0.860
+     - 1.385 mV
+     - 1.893 mV
+     - 1.371 mV
+     - 1.536 mV
+     - 17.7 nV/rtHz
+     - 2.006 kOhm
+     - 4.01 mV
+     - 0.828
    * - ff_cold
-     - 1.104 mV
-     - 1.523 mV
-     - 1.094 mV
-     - 1.387 mV
-     - 21.2 nV/rtHz
-     - 1.332 kOhm
+     - 1.034 mV
+     - 1.383 mV
+     - 1.026 mV
+     - 1.228 mV
+     - 17.9 nV/rtHz
+     - 1.331 kOhm
      - 2.66 mV
-     - 0.876
+     - 0.947
 
-This table is for 2.5 Gb/s. At tt the CTLE's rms grows by 20.4% over the full band (1.352 to
-1.628 mV), and by 17 to 27% over the corners. The LA adds 0.10 to 0.20 mV rms to ``sigma`` at
-either rate, 1.6 to 5.3% of its power. At tt the model's eye at the last CTLE stage for 80 uApp is
-124.4 mV and the transistors' 123.7 mV, 0.64% apart (``model_check``).
+This table is for 2.5 Gb/s. At tt the CTLE's rms grows by 14.6% over the full band (1.253 to
+1.436 mV), and by 12 to 20% over the corners. The LA adds 0.10 to 0.19 mV rms to ``sigma`` at
+either rate, 1.6 to 5.0% of its power. At tt the model's eye at the last CTLE stage for 80 uApp is
+123.7 mV and the transistors' 122.9 mV, 0.65% apart (``model_check``).

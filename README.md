@@ -26,41 +26,52 @@ also removes the offsets of the chain. Light makes `outp - outn` positive.
 
 ## Results
 
-The core is drawn: tia_core (the TIA, its half-scale replica and the cancellation sink) and
-ota_pair (the offset loop's input pair) are common-centroid layouts in `layout/`, each signed off
-by its own configuration with zero DRC errors, an LVS match and capacitance extraction. Every chain
-bench simulates their extracted netlists, with the other blocks as schematics with estimated wire
-loads ("extracted core"). The model rows come from the noise and ISI model in `model/`
-(`doc/model.rst`), whose parameters are the AC and `.noise` runs that its own benches make at each
-corner on the same netlists.
+Every block of the chain but the TIA's periphery is drawn: tia_core (the TIA, its half-scale
+replica and the cancellation sink), ctle, la, ota_pair (the offset loop's input pair),
+offset_amplifier (the rest of the offset loop) and bias are layouts in `layout/`, each signed off by
+its own configuration with zero DRC errors, an LVS match, capacitance extraction and its own rows.
+Every chain bench simulates their extracted netlists; the TIA's periphery (`design/tia.spice`) and
+the wires between the cells are schematics with estimated loads. The model rows come from the noise
+and ISI model in `model/` (`doc/model.rst`), whose parameters are the AC and `.noise` runs that its
+own benches make at each corner on the same netlists.
 
 Every row, the specification's and the project's own, is in one generated table, `doc/rows.rst`,
-with its worst figure at each corner and the commit and date of the run that made it: the
-`signoff run signoff/viello.toml` of the CI run named there, at tt, ss_cold, ss_hot and ff_cold,
-which ended SIGNOFF PASS. With the core extracted, that run gave at the worst corners, among
-others:
+with its worst figure at each corner, the cells that the run extracted, and the commit and date of
+the run that made it: the `signoff run signoff/viello.toml` of the CI run named there, at tt,
+ss_cold, ss_hot and ff_cold, which ended SIGNOFF OPEN with one open item (below). With all six
+leaves extracted, that run gave at the worst corners, among others:
 
-- 2.5 Gb/s eye at 80 uApp: 373 mV (ss_cold) and 0.844 UI (ss_hot), against 200 mV and 0.6 UI;
-- input-referred noise at 2.5 Gb/s: 0.83 uA rms (ff_cold), against 1.2 uA;
-- offset after cancellation: -0.76 uA at 3 sigma (ss_cold), against 2 uA;
-- sensitivity at 2.5 Gb/s: 17.4 uApp (model, ff_cold), against 80 uApp;
-- the offset loop's lock after power-up: 134 us (ss_cold), against the project's 200 us;
-- 250 uApp overload at 1.25 Gb/s: 0.69 UI wide (ss_hot), against 0.6 UI.
+- 2.5 Gb/s eye at 80 uApp: 346 mV (ss_cold) and 0.817 UI (ss_hot), against 200 mV and 0.6 UI;
+- input-referred noise at 2.5 Gb/s: 0.78 uA rms (ff_cold), against 1.2 uA;
+- offset after cancellation: -0.74 uA at 3 sigma (ss_cold) in the 238 of 240 mismatch runs that
+  were measured, against 2 uA;
+- sensitivity at 2.5 Gb/s: 16.5 uApp (model, ff_cold), against 80 uApp;
+- the offset loop's lock after power-up: 139 us (ss_cold), against the project's 200 us;
+- 250 uApp overload at 1.25 Gb/s: 0.70 UI wide (ss_hot), against 0.6 UI.
 
 The project's own rows hold the model's sensitivity to its design target at the best sampling
 instant and within +-0.1 UI of it, the LA's swing-replica loop to the phase margin that the
 specification sets for the offset loop, the offset loop at one crossed corner, the loop's
 acquisition from power-up and after steps of light, and the 250 uApp overload at both rates.
 
-The drawn cells have one row of the project's own each, made by `signoff run` on their
-configurations at every corner in the same CI run (the same commit):
+Each drawn cell has its own rows, made by `signoff run` on its configuration at every corner in
+the same CI run (the same commit), with that cell extracted and the rest of the chain around it as
+schematics:
 
-| Configuration | Row | Limit | Worst figure | Where | Source |
-|---|---|---|---|---|---|
-| signoff/tia_core.toml | tia_bandwidth, main TIA in the whole chain with the photodiode, the CTLE loaded by the LA, 2.5 Gb/s | at least 1.1 GHz | 1.121 GHz | ss_hot | tia_core extracted, the rest of the chain schematic |
-| signoff/ota_pair.toml | pair_offset, 30 mismatch samples, 3 sigma | within 3 mV | 2.18 mV | ss_cold | ota_pair extracted on the OTA's bias schematic, mismatch |
+| Configuration | Row | Limit | Worst figure | Where |
+|---|---|---|---|---|
+| signoff/tia_core.toml | tia_bandwidth, main TIA in the whole chain with the photodiode, the CTLE loaded by the LA, 2.5 Gb/s | at least 1.1 GHz | 1.121 GHz | ss_hot |
+| signoff/ctle.toml | ctle_rise, gain rise from 100 MHz to 1 GHz in the whole chain, each setting | 5 to 10 dB/dec | 5.24 dB/dec | ff_cold, 2.5 Gb/s |
+| signoff/la.toml | la_gain, gain from the CTLE to the sampler at 100 MHz | at least 14.79 dB | 15.13 dB | ss_cold |
+| signoff/la.toml | la_bandwidth, its -3 dB frequency | at least 1.795 GHz | 1.852 GHz | ss_cold |
+| signoff/ota_pair.toml | pair_offset, 30 mismatch samples, 3 sigma | within 3 mV | 2.18 mV | ss_cold |
+| signoff/offset_amplifier.toml | sense_corner, -3 dB corner from the LA output to the OTA's inputs | 4 to 9 MHz | 4.49 MHz | ss_hot |
+| signoff/bias.toml | bias_current_low, least of the four outputs | at least 26.97 uA | 29.96 uA | ss_cold |
+| signoff/bias.toml | bias_current_high, greatest of the four outputs | at most 56.68 uA | 51.53 uA | ss_hot |
 
-Nothing stands in `signoff/pending`. Outside CI, `make crossed` runs each block's shortest bench
+One item stands in `signoff/pending`: the offset row, because 2 of its 240 mismatch runs (ss_cold
+and ss_hot, 1.25 Gb/s) find the closed loop's operating point only by ngspice's transient fallback,
+which the bench refuses; three attempts at the solver are in `doc/failures.rst`. Outside CI, `make crossed` runs each block's shortest bench
 and the chain's eyes and noise at ten corners that cross the locked ones (`crossed/corners.toml`),
 and `make op-grid` solves the closed loop over every corner, five supplies and five photocurrents;
 their results are in the datasheet's section on crossed corners.
@@ -70,7 +81,8 @@ project and expects a named row to fail: the offset loop's OTA inputs swapped
 (oc_loop_stability), the first CTLE stage's degeneration capacitor tied to ground
 (sensitivity_target), the LA replica amplifier's pole capacitor drawn a tenth of its size
 (la_replica_stability), and the TIA core's input exit drawn beside its output without its vss shield
-(tia_bandwidth, caught at ss_hot alone, where it gives 1.078 GHz).
+(tia_bandwidth, caught at ss_hot alone, where it gives 1.078 GHz). The CTLE and LA slips are made in
+the schematic and the layout script alike, and their cells are rebuilt before the rows are rerun.
 
 The datasheet is `doc/datasheet.rst`. The design review of the plan is `doc/design_review.rst`,
 and the failures met while designing are in `doc/failures.rst`.
