@@ -3,10 +3,13 @@ Design failures
 
 Each failure met while the first cut of the receiver was designed, with its cause and its fix. The
 block runs were made in scratch decks on the kit's corner models; the chain runs are the project's
-benches through ``signoff sim``. Every row of the specification is met with tia_core and
-ota_pair extracted, in one ``signoff run signoff/viello.toml`` that ended SIGNOFF PASS, so no
-attempt at a missed limit is counted. Figures in this log are the values of their time, from the
-runs that each entry names; the current figures of every row are in ``doc/rows.rst``.
+benches through ``signoff sim``. With tia_core and ota_pair alone extracted every row of the
+specification was met in one ``signoff run signoff/viello.toml`` that ended SIGNOFF PASS. With all
+six leaves extracted one row is open: ``offset``, whose value is met but 2 of its 240 mismatch runs
+find their operating point only by the solver's transient fallback; its three attempts are counted
+under "Operating point lost in two offset samples with every leaf drawn". Figures in this log are
+the values of their time, from the runs that each entry names; the current figures of every row are
+in ``doc/rows.rst``.
 
 TIA
 ---
@@ -352,6 +355,13 @@ First offset_amplifier open in LVS and DRC
    the track, the stacks are two by two, and the taps are tied through the source strips alone.
    The Metal2 to Metal4 stacks of the compacted cell then left Metal3 under its minimum area
    (M3.d), and each got a Metal3 pad.
+
+Fault build lost a PCell module
+   In the first whole CI run with every leaf drawn, the planted CTLE fault's rebuild of ctle.gds
+   failed: KLayout could not find ``ntap1_code_pre.py`` in the temporary folder. The kit's PCell
+   library, loaded at every KLayout start, writes each preprocessed module there under a fixed name
+   and deletes it, and the CTLE and LA faults' builds ran at once. Every KLayout run of the
+   Makefile now has a temporary folder of its own.
 
 Sense low-pass corner lowered by the drawing
    On the schematic the divider and low-pass corner is 5.02 MHz at ss_hot (7.11 MHz at ff_cold).
