@@ -231,7 +231,8 @@ Specification
 Every row of the specification and the project's own rows, at every corner where the row holds:
 the worst value at each corner over the row's settings (rate, mean photocurrent, supply ramp,
 differential input, supply) and mismatch samples, in the unit of its limit. "not run" marks a
-corner where the row sets no limit. ``oc_loop_stability_ss_cold_hv`` is the offset loop at the
+corner where the row sets no limit, and "open" a row of ``signoff/pending`` that the run left
+without a figure; its reason there gives its best one. ``oc_loop_stability_ss_cold_hv`` is the offset loop at the
 ss_cold devices, passives and temperature with the supply raised to 1.32 V. The values are those
 of one ``signoff run signoff/viello.toml`` on the sources of this version, which ended SIGNOFF
 PASS, written into the table by ``make table`` (``doc/rows.py``). The line above the table names

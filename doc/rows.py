@@ -35,6 +35,18 @@ def leaves(config):
     return drawn, schematic
 
 
+def pending(config, path):
+    """The rows of a configuration that stand open in the pending list, with their reasons."""
+    name = Path(config).stem
+    found = {}
+    for line in Path(path).read_text().splitlines() if Path(path).exists() else []:
+        key, _, reason = line.strip().partition(" ")
+        parts = key.split(":")
+        if len(parts) == 3 and parts[0] == name and parts[1] == "spec":
+            found[parts[2]] = reason.strip()
+    return found
+
+
 def slack(row, value):
     """How far a value lies inside its limits; the least is the worst."""
     room = [value - row["min"]] if "min" in row else []
@@ -76,6 +88,8 @@ def main(argv=None):
     parser.add_argument("out", type=Path)
     parser.add_argument("--run", required=True, help="the command that made the values, for the caption")
     parser.add_argument("--date", help="the run's date (default: the values file's time of change)")
+    parser.add_argument("--pending", default=str(ROOT / "signoff" / "pending"),
+                        help="the pending list of that run (default: this tree's signoff/pending)")
     parser.add_argument("--commit", help="the commit that the run was made on, for a run in another clone (default: this tree's HEAD)")
     args = parser.parse_args(argv)
 
@@ -106,12 +120,15 @@ def main(argv=None):
              f"Run ``{args.run}`` on {tree}, {date}.", "", cells, "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Row", "     - Limit", *[f"     - {c}" for c in CORNERS], "     - Source"]
+    open_rows = pending(args.config, args.pending)
     for row in specs(args.config):
         bench = row["figure"].split(".")[0]
         cells = []
         for corner in CORNERS:
             found = values.get((row["name"], corner))
-            if found is None:
+            if found is None and row["name"] in open_rows:
+                cells.append("open")
+            elif found is None:
                 if corner in row.get("corners", CORNERS):
                     print(f"error: {args.values} has no value of {row['name']} at {corner}", file=sys.stderr)
                     return 1
@@ -119,6 +136,7 @@ def main(argv=None):
             else:
                 cells.append(f"{min(found, key=lambda v: slack(row, v)):.4g}")
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        name += " (open, in signoff/pending)" if row["name"] in open_rows else ""
         lines += [f"   * - {name}", f"     - {limit(row)}", *[f"     - {c}" for c in cells],
                   f"     - {'model, ' if bench in MODELS else ''}{count}"]
     args.out.write_text("\n".join(lines) + "\n")

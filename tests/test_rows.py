@@ -96,3 +96,18 @@ def test_given_commit_names_a_run_made_elsewhere(tmp_path):
     assert done.returncode == 0, done.stderr
     assert (tmp_path / "rows.rst").read_text().splitlines()[2] == \
         "Run ``signoff run made/up.toml`` on commit abc1234, 2025-03-14."
+
+
+def test_a_pending_row_without_values_is_printed_open(tmp_path):
+    # the made-up configuration's file name is config, so its pending keys start config:spec:
+    listing = tmp_path / "pending"
+    listing.write_text("config:spec:settle  a made-up open row for the table's test\n")
+    done = run(CASES / "no_ss_cold.csv", tmp_path / "rows.rst", "--date", "2025-03-14", "--pending", str(listing))
+    assert done.returncode != 0
+    values = tmp_path / "values.csv"
+    values.write_text("\n".join(line for line in (CASES / "values.csv").read_text().splitlines()
+                                if ",settle," not in line and not line.startswith("settle,")) + "\n")
+    done = run(values, tmp_path / "rows.rst", "--date", "2025-03-14", "--pending", str(listing))
+    assert done.returncode == 0, done.stderr
+    text = (tmp_path / "rows.rst").read_text()
+    assert "   * - settle (open, in signoff/pending)\n     - at most 5 us\n     - open\n     - open\n" in text
