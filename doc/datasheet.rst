@@ -235,7 +235,7 @@ corner where the row sets no limit, and "open" a row of ``signoff/pending`` that
 without a figure; its reason there gives its best one. ``oc_loop_stability_ss_cold_hv`` is the offset loop at the
 ss_cold devices, passives and temperature with the supply raised to 1.32 V. The values are those
 of one ``signoff run signoff/viello.toml`` on the sources of this version, which ended SIGNOFF
-PASS, written into the table by ``make table`` (``doc/rows.py``). The line above the table names
+OPEN with the offset row alone open, written into the table by ``make table`` (``doc/rows.py``). The line above the table names
 the cells that the run extracted, and each row's source counts them.
 
 .. include:: rows.rst
