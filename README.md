@@ -55,19 +55,19 @@ specification sets for the offset loop, the offset loop at one crossed corner, t
 acquisition from power-up and after steps of light, and the 250 uApp overload at both rates.
 
 Each drawn cell has its own rows, made by `signoff run` on its configuration at every corner in
-the same CI run (the same commit), with that cell extracted and the rest of the chain around it as
+the CI run on commit 274499f, with that cell extracted and the rest of the chain around it as
 schematics:
 
-| Configuration | Row | Limit | Worst figure | Where |
-|---|---|---|---|---|
-| signoff/tia_core.toml | tia_bandwidth, main TIA in the whole chain with the photodiode, the CTLE loaded by the LA, 2.5 Gb/s | at least 1.1 GHz | 1.121 GHz | ss_hot |
-| signoff/ctle.toml | ctle_rise, gain rise from 100 MHz to 1 GHz in the whole chain, each setting | 5 to 10 dB/dec | 5.24 dB/dec | ff_cold, 2.5 Gb/s |
-| signoff/la.toml | la_gain, gain from the CTLE to the sampler at 100 MHz | at least 14.79 dB | 15.13 dB | ss_cold |
-| signoff/la.toml | la_bandwidth, its -3 dB frequency | at least 1.795 GHz | 1.852 GHz | ss_cold |
-| signoff/ota_pair.toml | pair_offset, 30 mismatch samples, 3 sigma | within 3 mV | 2.18 mV | ss_cold |
-| signoff/offset_amplifier.toml | sense_corner, -3 dB corner from the LA output to the OTA's inputs | 4 to 9 MHz | 4.49 MHz | ss_hot |
-| signoff/bias.toml | bias_current_low, least of the four outputs | at least 26.97 uA | 29.96 uA | ss_cold |
-| signoff/bias.toml | bias_current_high, greatest of the four outputs | at most 56.68 uA | 51.53 uA | ss_hot |
+| Configuration | Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|---|
+| signoff/tia_core.toml | tia_bandwidth, main TIA in the whole chain with the photodiode, the CTLE loaded by the LA, 2.5 Gb/s | at least 1.1 GHz | 1.121 GHz | ss_hot | tia_core extracted, the rest of the chain schematic |
+| signoff/ctle.toml | ctle_rise, gain rise from 100 MHz to 1 GHz in the whole chain, each setting | 5 to 10 dB/dec | 5.24 dB/dec | ff_cold, 2.5 Gb/s | ctle extracted, the rest of the chain schematic |
+| signoff/la.toml | la_gain, gain from the CTLE to the sampler at 100 MHz | at least 14.79 dB | 15.13 dB | ss_cold | la extracted, the rest of the chain schematic |
+| signoff/la.toml | la_bandwidth, its -3 dB frequency | at least 1.795 GHz | 1.852 GHz | ss_cold | la extracted, the rest of the chain schematic |
+| signoff/ota_pair.toml | pair_offset, 30 mismatch samples, 3 sigma | within 3 mV | 2.18 mV | ss_cold | ota_pair extracted, 30 mismatch samples |
+| signoff/offset_amplifier.toml | sense_corner, -3 dB corner from the LA output to the OTA's inputs | 4 to 9 MHz | 4.49 MHz | ss_hot | offset_amplifier extracted, the rest of the chain schematic |
+| signoff/bias.toml | bias_current_low, least of the four outputs | at least 26.97 uA | 29.96 uA | ss_cold | bias extracted, the rest of the chain schematic |
+| signoff/bias.toml | bias_current_high, greatest of the four outputs | at most 56.68 uA | 51.53 uA | ss_hot | bias extracted, the rest of the chain schematic |
 
 One item stands in `signoff/pending`: the offset row, because 2 of its 240 mismatch runs (ss_cold
 and ss_hot, 1.25 Gb/s) find the closed loop's operating point only by ngspice's transient fallback,
