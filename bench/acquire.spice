@@ -13,7 +13,7 @@ acquire: the offset loop finding its operating point, with DC light
 vdd vdd 0 dc {vdd} pwl(0 {vstart} {tstep} {vdd})
 vpd vpd 0 dc {vdd} pwl(0 {vstart} {tstep} {vdd})
 vlight light 0 dc {ito/51e-6} ac 1 pwl(0 {lstart/51e-6} {tstep} {lstart/51e-6} {tstep+tedge} {ito/51e-6})
-xdut vdd 0 vpd pd rate outp outn vcan vcan viello_chain
+xdut vdd 0 pd pdr rate apd trim0 trim1 trim2 trim3 trim4 apdctl outp outn vcan vcan viello_chain
 
 .control
 set num_threads=1

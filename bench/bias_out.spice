@@ -2,6 +2,7 @@ bias_out: the bias with every block that it feeds, at an operating point, the li
 * the configuration lists bias alone, so the other leaves come in as schematics
 .include bench/chain.spice
 .include design/tia_core.spice
+.include design/apd_bias.spice
 .include design/ctle.spice
 .include design/la.spice
 .include design/ota_pair.spice
@@ -16,7 +17,7 @@ vlight light 0 dc {imean/51e-6}
 
 * the bias at the top, so that its four outputs can be probed; 1 GH closes the offset loop for the operating point
 xbias vdd 0 iref_tia iref_ctle iref_ota iref_la bias
-xpath vdd 0 vpd pd rate outp outn vcan_ota vcan la_vg3 la_vg3 iref_tia iref_ctle iref_ota iref_la viello_path
+xpath vdd 0 pd pdr rate apd outp outn vcan_ota vcan la_vg3 la_vg3 iref_tia iref_ctle iref_ota iref_la viello_path
 lhold vcan_ota vcan 1g
 .probe i(xbias,3) i(xbias,4) i(xbias,5) i(xbias,6)
 .nodeset v(vcan_ota)=0.6 v(xpath.tia_out)=0.73 v(xpath.tia_ref)=0.73

@@ -14,7 +14,7 @@ vlight light 0 0
 
 * the bias at the top, so that its four outputs can be probed; each block's reference device and filter load them
 xbias vdd 0 iref_tia iref_ctle iref_ota iref_la bias
-xpath vdd 0 vpd pd rate outp outn vcan vcan la_vg3 la_vg3 iref_tia iref_ctle iref_ota iref_la viello_path
+xpath vdd 0 pd pdr rate apd outp outn vcan vcan la_vg3 la_vg3 iref_tia iref_ctle iref_ota iref_la viello_path
 .probe i(xbias,3) i(xbias,4) i(xbias,5) i(xbias,6)
 
 .control

@@ -7,7 +7,7 @@
 vdd vdd 0 {vdd}
 vpd vpd 0 {vdd}
 xlight light prbs7_2g5
-xdut vdd 0 vpd pd rate outp outn vcan vcan viello_chain
+xdut vdd 0 pd pdr rate apd trim0 trim1 trim2 trim3 trim4 apdctl outp outn vcan vcan viello_chain
 
 .control
 set num_threads=1

@@ -11,7 +11,7 @@ vlight light 0 dc {imean/51e-6}
 * the bias at the top with every block on its outputs; 1 GH closes the swing-replica loop for the
 * operating point and opens it for AC, 1 F injects at the replica gate
 xbias vdd 0 iref_tia iref_ctle iref_ota iref_la bias
-xpath vdd 0 vpd pd rate outp outn vcan vcan la_vg3 la_vgr iref_tia iref_ctle iref_ota iref_la viello_path
+xpath vdd 0 pd pdr rate apd outp outn vcan vcan la_vg3 la_vgr iref_tia iref_ctle iref_ota iref_la viello_path
 lbreak la_vg3 la_vgr 1g
 cinject la_vgr inject 1
 vinject inject 0 dc 0 ac 1

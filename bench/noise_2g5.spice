@@ -7,7 +7,7 @@ noise_2g5: input-referred noise, 10 MHz to 2.5 GHz, at the last CTLE stage, 2.5 
 vdd vdd 0 {vdd}
 vpd vpd 0 {vdd}
 vlight light 0 dc {imean/51e-6} ac 1
-xdut vdd 0 vpd pd rate outp outn vcan vcan viello_chain
+xdut vdd 0 pd pdr rate apd trim0 trim1 trim2 trim3 trim4 apdctl outp outn vcan vcan viello_chain
 
 .control
 set num_threads=1

@@ -6,7 +6,7 @@ vpd vpd 0 {vdd}
 vlight light 0 dc {imean/51e-6}
 
 * 1 GH closes the loop for the operating point and opens it for AC, 1 F injects at the sink gate
-xdut vdd 0 vpd pd rate outp outn vcan_ota vcan viello_chain
+xdut vdd 0 pd pdr rate apd trim0 trim1 trim2 trim3 trim4 apdctl outp outn vcan_ota vcan viello_chain
 lhold vcan_ota vcan 1g
 cinject vcan inject 1
 vinject inject 0 dc 0 ac 1

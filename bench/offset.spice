@@ -7,7 +7,7 @@ vpd vpd 0 {vdd}
 vlight light 0 dc {(rate > 0.5 ? 48.89u : 24.44u)/51e-6} ac 1
 
 * the loop closes for the operating point and is held open for AC
-xdut vdd 0 vpd pd rate outp outn vcan_ota vcan viello_chain
+xdut vdd 0 pd pdr rate apd trim0 trim1 trim2 trim3 trim4 apdctl outp outn vcan_ota vcan viello_chain
 lhold vcan_ota vcan 1g
 .nodeset v(vcan_ota)=0.6
 

@@ -6,7 +6,7 @@ overload_1g25: receiver at 1.25 Gb/s, 250 uApp PRBS7 light with a mean of 153 uA
 vdd vdd 0 {vdd}
 vpd vpd 0 {vdd}
 xlight light prbs7_1g25_overload
-xdut vdd 0 vpd pd rate outp outn vcan vcan viello_chain
+xdut vdd 0 pd pdr rate apd trim0 trim1 trim2 trim3 trim4 apdctl outp outn vcan vcan viello_chain
 
 .control
 set num_threads=1

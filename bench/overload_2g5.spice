@@ -6,7 +6,7 @@ overload_2g5: receiver at 2.5 Gb/s, 250 uApp PRBS7 light with a mean of 153 uA, 
 vdd vdd 0 {vdd}
 vpd vpd 0 {vdd}
 xlight light prbs7_2g5_overload
-xdut vdd 0 vpd pd rate outp outn vcan vcan viello_chain
+xdut vdd 0 pd pdr rate apd trim0 trim1 trim2 trim3 trim4 apdctl outp outn vcan vcan viello_chain
 
 .control
 set num_threads=1

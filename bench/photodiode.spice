@@ -1,5 +1,17 @@
-* bench model of the p-well/deep n-well photodiode, an rc ladder for its diffusion tail
-* 1 V at light stands for 1 mW of light
+* bench model of the p-well/deep n-well photodiode, an rc ladder for its diffusion tail, with its avalanche
+* multiplication and its bias-dependent junction; 1 V at light stands for 1 mW of light
+
+* multiplication, m = 1 / (1 - (v/vbr)^n), fitted to 51 mA/W at 0.5 V, 272 mA/W at 12.3 V (m = 5.3) and 1.03 A/W
+* at 12.8 V; breakdown rising 0.1 %/K, an assumption not measured on this diode
+.param pd_vbr = 12.97 pd_n = 3.94 pd_tcbr = 1e-3
+* 1 - (v/vbr)^n held above mfloor by a softplus, so that the current stays finite past breakdown (m at most 100)
+* and the solver never meets the pole
+.param pd_mfloor = 0.01
+* junction: linearly graded (grading exponent 1/3, built-in 0.7 V), an assumption; 480 fF at 0.6 V, 223 fF at 12.3 V
+.param pd_phi = 0.7 pd_grade = {1/3} pd_cj0 = {480f * (1 + 0.6 / 0.7) ** (1 / 3)}
+.func pd_mult(v) {1 / (pd_mfloor * (1 + ln(1 + exp((1 - pow(max(v, 0) / (pd_vbr * (1 + pd_tcbr * (temper - 27))), pd_n)
++ - pd_mfloor) / pd_mfloor))))}
+.func pd_charge(v, area) {area * pd_cj0 * pd_phi / (1 - pd_grade) * ((1 + max(v, -pd_phi / 2) / pd_phi) ** (1 - pd_grade) - 1)}
 
 .subckt photodiode light anode cathode
 
@@ -27,11 +39,16 @@ c7 n7 n8 573.2f
 r8 n8 0 23.12 noisy=0
 c8 n8 0 71.45f
 
-* photocurrent out of the anode, 51 mA/W
-gph cathode sense n0 0 51u
+* photocurrent out of the anode, 51 mA/W times the multiplication at the reverse bias
+bph cathode sense i = {51u} * v(n0) * pd_mult(v(cathode, anode))
 vsense sense anode 0
 
 * junction
-cj anode cathode 480f
+cj cathode anode q = {pd_charge(v(cathode, anode), 1)}
 
+.ends
+
+* the replica's input dummy: a dark photodiode of half the area beside the main one, with the same junction
+.subckt dark_photodiode anode cathode
+cj cathode anode q = {pd_charge(v(cathode, anode), 0.5)}
 .ends

@@ -2,6 +2,7 @@ sense_filter: the offset loop's sense divider and low-pass, from the LA output t
 * the configuration lists offset_amplifier alone, so the other leaves come in as schematics
 .include bench/chain.spice
 .include design/tia_core.spice
+.include design/apd_bias.spice
 .include design/ctle.spice
 .include design/la.spice
 .include design/bias.spice
@@ -15,7 +16,7 @@ vpd vpd 0 {vdd}
 vlight light 0 dc {imean/51e-6} ac 1
 
 * 1 GH closes the offset loop for the operating point and opens it for AC
-xdut vdd 0 vpd pd rate outp outn vcan_ota vcan viello_chain
+xdut vdd 0 pd pdr rate apd trim0 trim1 trim2 trim3 trim4 apdctl outp outn vcan_ota vcan viello_chain
 lhold vcan_ota vcan 1g
 .nodeset v(vcan_ota)=0.6
 

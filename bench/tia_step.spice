@@ -8,7 +8,7 @@ vpd vpd 0 pwl(0 {vdd} 3n {vdd} 13n {vdd+2u/480f*10n})
 
 * the receiver, dark, its tia loaded by the ctle
 vlight light 0 0
-xdut vdd 0 vpd pd rate outp outn vcan vcan viello_chain
+xdut vdd 0 pd pdr rate apd trim0 trim1 trim2 trim3 trim4 apdctl outp outn vcan vcan viello_chain
 
 .control
 set num_threads=1

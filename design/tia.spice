@@ -1,9 +1,13 @@
-.subckt tia vdd vss vpd rate in out ref vcan iref
+.subckt tia vdd vss rate apd in rin out ref vcan iref
 
 xcore vdd vss rate rateb in out rin rout vcan iref vbl tia_core
 
-* replica input dummy
-xcd rin vpd cap_cmim w=12.65u l=12.65u $ 240 fF, junction over replica scale 2
+* avalanche mode: the junctions fall from 480 and 240 fF at 0.6 V to 223 and 111 fF at 12.3 V, so apd switches
+* the difference back onto both inputs; the replica's dummy is a dark half-area diode on pdr, off the ip
+xcam in cam cap_cmim w=13.1u l=13.1u $ 257 fF
+xsam cam apd vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ under 100 ohm at ss_cold, a 26 ps corner with the capacitor
+xcar rin car cap_cmim w=9.25u l=9.25u $ 128 fF
+xsar car apd vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * reference low-pass
 xrref rout ref vss rppd w=1u l=155u $ 40k
