@@ -16,7 +16,8 @@ dceil xi ceil dclamp
 vceil ceil 0 15
 dfloor floor xi dclamp
 vfloor floor 0 3.3
-.model dclamp d is=1e-14 n=0.1
+* no temperature law: the clamps stand for the converter's own limits, not for junctions
+.model dclamp d is=1e-14 n=0.1 xti=0 eg=0.01
 ereg reg 0 xi 0 1
 
 * switching ripple on the output capacitor, then the output rc filter to the photodiode, corner 17 kHz
