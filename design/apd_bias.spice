@@ -46,17 +46,20 @@ xet1 vpt apd vdd vdd sg13_lv_pmos w=1u l=0.13u
 xet2 vnt apdb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * sum into the output mirror: main part and code x lsb
-xmo d vpm vdd vdd sg13_lv_pmos w=4u l=4u m=2 $ twice the main branch
-xtb0 tb0 vpt vdd vdd sg13_lv_pmos w=1u l=4u m=1 $ binary units of the trim core
-xtb1 tb1 vpt vdd vdd sg13_lv_pmos w=1u l=4u m=2
-xtb2 tb2 vpt vdd vdd sg13_lv_pmos w=1u l=4u m=4
-xtb3 tb3 vpt vdd vdd sg13_lv_pmos w=1u l=4u m=8
-xtb4 tb4 vpt vdd vdd sg13_lv_pmos w=1u l=4u m=16
+xmo d vpm vdd vdd sg13_lv_pmos w=4.4u l=4u m=2 $ 2.2 main branches: 12 nA/K at tt, as the diode's breakdown less the tia input's 0.16 mV/K asks
+xtb0 tb0 vpt vdd vdd sg13_lv_pmos w=1.3u l=4u m=1 $ binary units of the trim core, lsb 84 nA at tt, 70 at ss and 102 at ff
+xtb1 tb1 vpt vdd vdd sg13_lv_pmos w=1.3u l=4u m=2
+xtb2 tb2 vpt vdd vdd sg13_lv_pmos w=1.3u l=4u m=4
+xtb3 tb3 vpt vdd vdd sg13_lv_pmos w=1.3u l=4u m=8
+xtb4 tb4 vpt vdd vdd sg13_lv_pmos w=1.3u l=4u m=16
 xts0 tb0 trim0 d vss sg13_lv_nmos w=1u l=0.13u $ pass switches, vgs 0.5 V or more at d
 xts1 tb1 trim1 d vss sg13_lv_nmos w=1u l=0.13u
 xts2 tb2 trim2 d vss sg13_lv_nmos w=1u l=0.13u
 xts3 tb3 trim3 d vss sg13_lv_nmos w=1u l=0.13u
 xts4 tb4 trim4 d vss sg13_lv_nmos w=1u l=0.13u
+xsbp sb vpt vdd vdd sg13_lv_pmos w=1u l=4u m=7 $ flat 0.45 uA off the sum: the trim found codes 30 at ss and 8 at ff with 0.58
+xsbn sb sb vss vss sg13_lv_nmos w=4u l=4u
+xsbo d sb vss vss sg13_lv_nmos w=4u l=4u
 xod d d vss vss sg13_lv_nmos w=4u l=4u $ long for the output's drain at 0.8 V against the diode's 0.5 V
 xout od d vss vss sg13_lv_nmos w=4u l=4u
 xoen apdctl apd od vss sg13_lv_nmos w=2u l=2u $ series switch: off, the stack leaks under 1 nA to 27 C at ff

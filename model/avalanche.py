@@ -33,8 +33,11 @@ RESPONSIVITY = 51e-6          # primary amperes per volt of light
 MEAN_2G5 = 48.89e-6           # the 80 uApp input's mean, in diode current
 TRIM_PRIMARY = MEAN_2G5 / TARGET_M
 LIMIT_PRIMARY = 150e-6
+# the converter's floor, 8.07 V with no control current, leaves M at 1.12: above about 134 uA of primary the limit
+# has nothing left to take, so its lowest gain in action, and a case that it can hold, is at 100 uA
+REACH_PRIMARY = 100e-6
 HIGH_GAIN_M = 6.4
-STEP = 0.1                    # the settling case's step of primary mean, a share of LIMIT_PRIMARY
+STEP = 0.1                    # the settling case's step of primary mean, a share of REACH_PRIMARY
 BAND = 0.02                   # settled: the diode current within 2 % of its final value
 SETTLE_END = 60e-3            # the settling record's length, s
 RIPPLE = 20e-3                # the converter's switching ripple before its output filter, V peak to peak
@@ -134,9 +137,12 @@ def cmd_trim(folder):
 
 def cmd_limit(folder):
     code, _ = trim(folder)
-    point = operating_points(folder / "limit", "limit", code, LIMIT_PRIMARY)[0]
-    return [f"trim_code = {code}", f"idiode_ua = {point['idiode_ua']:.3f}", f"m = {point['m']:.4f}",
-            f"vapd = {point['vapd']:.4f}", f"ictl_ua = {point['ictl_ua']:.4f}"]
+    lines = [f"trim_code = {code}"]
+    for label, primary in (("", LIMIT_PRIMARY), ("_100", REACH_PRIMARY)):
+        point = operating_points(folder / "limit", f"limit{label or '_150'}", code, primary)[0]
+        lines += [f"idiode{label}_ua = {point['idiode_ua']:.3f}", f"m{label} = {point['m']:.4f}",
+                  f"vapd{label} = {point['vapd']:.4f}", f"ictl{label}_ua = {point['ictl_ua']:.4f}"]
+    return lines
 
 
 LOOP_CONTROL = """* spice's default tolerance, as in the linear benches
@@ -173,7 +179,8 @@ wrdata settle.txt idiode
 
 def cmd_loop(folder):
     """The phase margin at the highest gain: the top code, so that the limit holds the diode at M near 6.4 with
-    150 uA / 6.4 of primary; the settling at the lowest: the trimmed code, 150 uA of primary stepped by 10 %."""
+    150 uA / 6.4 of primary; the settling at the lowest gain in action: the trimmed code, 100 uA of primary stepped
+    by 10 %."""
     code, _ = trim(folder)
     top = (1 << BITS) - 1
     high = folder / "high_gain"
@@ -191,10 +198,10 @@ def cmd_loop(folder):
 
     low = folder / "low_gain"
     t0 = 1e-3
-    wave = (f"pwl(0 {LIMIT_PRIMARY / RESPONSIVITY:.6g} {t0:g} {LIMIT_PRIMARY / RESPONSIVITY:.6g} "
-            f"{t0 + 1e-6:g} {LIMIT_PRIMARY * (1 + STEP) / RESPONSIVITY:.6g})")
+    wave = (f"pwl(0 {REACH_PRIMARY / RESPONSIVITY:.6g} {t0:g} {REACH_PRIMARY / RESPONSIVITY:.6g} "
+            f"{t0 + 1e-6:g} {REACH_PRIMARY * (1 + STEP) / RESPONSIVITY:.6g})")
     path = body(low, "settle", SETTLE_CONTROL.format(end=SETTLE_END), wave=wave)
-    imean = LIMIT_PRIMARY * (1 + STEP)
+    imean = REACH_PRIMARY * (1 + STEP)
     text = spice.deck(f"limit loop settling at trim {code}", path,
                       params=[("trim", code), ("imean", imean), ("rate", 1), ("ripple", 0)])
     spice.run(low, "settle", text, expect=["settle.txt"])
