@@ -124,7 +124,12 @@ Second round
 
 The plan's later steps (the loop's acquisition, every block drawn, the avalanche-mode bias) were
 reviewed the same way against the specification and the existing circuit. Findings 14, 15, 17 and
-18 concern the avalanche mode, which is not built yet, so no test covers them today.
+18 concern the avalanche mode. Its rows are run by ``signoff run signoff/viello.toml`` in the
+avalanche assembly (``bench/apd_chain.spice``: the converter on vpd, ``apd`` high, each command bench
+trimming first at 27 C). Two faults of the plan's numbers were found while building it, and are in
+the failure log under "Avalanche bias": the control current must rise about 12 nA/K, not 11.3,
+because the TIA input falls 0.16 mV/K rather than 1 mV/K, and a trim of +-0.5 uA cannot take the
+control current's own process spread.
 
 .. list-table::
    :header-rows: 1
@@ -140,7 +145,9 @@ reviewed the same way against the specification and the existing circuit. Findin
        that scales the slope leave the avalanche gain between 3.9 and 7.6 against 4.2 to 6.4.
      - fails the gain row at -40 C and 85 C
      - Slope 11.3 nA/K within 8%, and an additive trim flat in temperature, 5 bits over +-0.5 uA.
-     - nothing yet: the avalanche mode is not built
+     - rows ``apd_gain_low`` and ``apd_gain_high`` (bench ``apd_trim``: the trim search at 27 C,
+       then M at -40, 27 and 85 C on every corner's process, supply and vfb), and the planted fault
+       ``apd_core_on_rsil``
    * - 15
      - With the converter fitted and the mode off, the diode sits at 7.5 V with 190 to 260 fF, the
        TIA overshoots 12 to 16% at ff_cold, and the replica's MIM dummy would hold 7.5 V. Every bench
@@ -149,7 +156,9 @@ reviewed the same way against the specification and the existing circuit. Findin
      - The avalanche mode is a second assembly, and the specification's rows are judged with vpd on
        vdd. In that mode ``apd`` restores the TIA's input capacitance, and the replica's dummy
        becomes a dark half-area diode in both assemblies.
-     - nothing yet: the avalanche mode is not built
+     - rows ``tia_apd_stability``, ``replica_apd_stability``, ``eye_apd_2g5_*`` and
+       ``noise_apd_2g5`` in the avalanche assembly; every row of the specification with the dark
+       dummy on ``pdr`` and the diode's graded junction
    * - 16
      - After slewing, the loop settles at its unity-gain frequency, lowest in the dark (7 kHz, 23 us
        at ss_cold), so the step from 150 uA back to dark takes 116 to 141 us, beyond the planned
@@ -166,11 +175,14 @@ reviewed the same way against the specification and the existing circuit. Findin
      - fails at ss_hot
      - The current limit at 150 uA of mean diode current, the overload that the chain is proven to.
      - rows ``overload_2g5_*`` and ``overload_1g25_*`` (250 uApp, 153 uA mean, every corner) prove
-       the chain at that mean; the limit itself is not built yet
+       the chain at that mean; rows ``apd_limit`` (150 uA of primary, pending: the converter's
+       floor) and ``apd_limit_100`` (100 uA of primary) hold the limit
    * - 18
      - The limit loop's gain varies 25 times, and a proportional limit crosses near 120 kHz, inside
        the offset loop's range, with no phase margin.
      - risk
      - An integrating limit, its phase margin checked at its highest-gain point and its settling at
        its lowest.
-     - nothing yet: the avalanche mode is not built
+     - row ``apd_loop_stability`` (bench ``apd_loop``: the margin at M near 6.4, the settling
+       printed at 100 uA of primary, the lowest gain at which the limit acts above the
+       converter's floor)

@@ -412,6 +412,38 @@ Noise band short of the bit rate
    the noise benches and the model integrate the density by the trapezoid rule. On a 1 kOhm, 1 pF
    network that rule gave 61.7313 uV rms against 61.7313 uV from the closed form.
 
+Avalanche bias
+--------------
+
+Gain fell with temperature after the trim at tt and ss
+   The first cut of apd_bias made 2 main branches of its PTAT core on rppd plus the trim, 10.94 nA/K
+   at tt, about the plan's 11.3 nA/K. ``apd_trim`` then gave M = 5.87 at -40 C and 4.78 at 85 C at tt,
+   and 4.93 to 3.92 at ss_hot, under the row's 4.2. The plan's slope assumed that the TIA input falls
+   about 1 mV/K; in the chain it falls 0.16 mV/K (0.695 V at -40 C to 0.675 V at 85 C, tt), so the
+   control current must rise about 12.1 nA/K to hold the reverse bias at a constant share of the
+   breakdown. The main part is now 2.2 branches (12 nA/K at tt): M 5.00 to 5.24 at tt, 4.74 to 5.67
+   at ss_hot, 4.91 to 5.94 at ff_cold (``signoff sim`` of ``apd_trim``, before the offset below).
+
+Trim too narrow for the process spread
+   The plan's trim of +-0.5 uA counted the converter's reference (+-0.16 uA) and the diode's
+   breakdown, but not the control current's own spread: a delta-Vgs over rppd moves with rppd's
+   +-10% and the slope factor. At 27 C on code 16 the first cut gave 4.12 uA at ss and 5.61 uA at ff
+   against 4.84 at tt. At ss_hot the trim ended at its top code with M = 4.30 at 27 C. The trim's
+   units were widened to an 84 nA step at tt (70 nA at ss, 102 at ff, 5 bits), and a flat 0.45 uA
+   from the trim core is taken off the sum so that the codes found sit inside the range at every
+   corner (the first try, 0.58 uA, found code 30 at ss and 8 at ff). A step is 84 mV at vapd, so the
+   trim leaves up to +-42 mV, inside the gain window of +123 / -195 mV.
+
+Limit out of reach at 150 uA of primary mean
+   With 150 uA of primary mean, ``apd_limit`` gave 169.8 uA of diode current at tt: the loop had
+   taken the control current to 0.16 uA, and vapd to 8.19 V, the converter's floor, where M is
+   1.13. A control pin that only sinks cannot bring vapd under the floor, so above about 134 uA of
+   primary the diode current is the primary times 1.12 or more whatever the loop does. A pin that
+   also sourced current would need a PMOS drain on apdctl, whose junction to an unpowered n-well
+   would sink current from the feedback node and raise vapd while the supply is absent, so it was
+   not built. The row stays pending with its figure; ``apd_limit_100`` holds the limit where it can
+   act, with 100 uA of primary.
+
 Departures from the plan
 ------------------------
 
