@@ -20,6 +20,13 @@ sensitivity without the offset term, so that the offset's share can be read. The
 command prints them as ``sens_uapp``, ``sens_window_uapp`` and ``sens_no_offset_uapp`` for
 2.5 Gb/s, and ``sens_1g25_uapp``, ``sens_window_1g25_uapp`` and ``sens_no_offset_1g25_uapp``.
 
+The optical sensitivity is the optical modulation amplitude at that photocurrent, at the diode's
+51 mA/W, in dBm (1 mW at 0 dBm)::
+
+    OMA = A / 51 mA/W,  OMA_dBm = 10 log10(OMA / 1 mW)
+
+printed as ``oma_dbm`` for 2.5 Gb/s and ``oma_1g25_dbm``.
+
 Equations
 ---------
 
@@ -117,12 +124,53 @@ noiseless transient of the whole receiver with the same PRBS7 light recorded at 
 stage. ``measure/eye.py`` measures that record's vertical eye as the eye benches do. The bench
 prints ``eye_error_pct``, the absolute difference in percent of the transistors' eye.
 
+Avalanche assembly
+------------------
+
+In the avalanche assembly the diode's current is ``M`` times its primary photocurrent ``I_p``, the
+photocurrent at 51 mA/W, and the diode adds the multiplied shot noise of its mean current. With
+``H(f)`` as above, ``H_pd`` being 1 at DC, the response from the primary photocurrent is
+``M H(f)``, and the noise at the last CTLE stage gains a third term::
+
+    S_shot = 2 q M^2 F(M) I_p                  (A^2/Hz of diode current)
+    F(M)   = k M + (1 - k)(2 - 1/M),  k = 0.2
+    sigma^2 = integral S_ctle df + integral S_la df + integral S_shot |H(f)|^2 df
+
+each from 10 MHz to ``R``. ``F`` is McIntyre's excess noise factor, and the ionization ratio
+``k = 0.2`` is an assumption, not measured on this diode. The shot noise passes through the same
+response as the signal: ``|H|^2`` is taken from the logarithmic AC sweep, interpolated on log
+scales onto the points of the noise record, and integrated there by the trapezoid rule. ``I_p`` is
+the mean primary photocurrent of the run. The offset stays 2 uA of diode current at the TIA's
+input, ``v_os`` as above. The sensitivity ``A_p`` that the model then finds is in primary
+photocurrent.
+
+The runs, at 2.5 Gb/s only: the one-point trim at 27 C picks the trim code on this corner
+(``trim`` in ``model/avalanche.py``, a short search of operating points of the assembly). At that
+code and the corner's temperature, ``bench/apd_small_signal.spice`` is the front-end deck in the
+avalanche assembly (``bench/apd_chain.spice``: the converter on ``apdctl`` drives ``vpd``, ``apd``
+high, no ripple), with the same runs and records and the light given as primary photocurrent; its
+operating point gives ``M`` as the diode's current over the primary. ``S_ctle`` there holds the
+noise of the converter's divider and output filter on ``vpd`` as well. The LA's run follows at the
+CTLE's common mode. The first pass takes the light of the specification's sensitivity at
+2.5 Gb/s, and the passes go on as in the specification's assembly, each at the mean primary
+photocurrent of the figure before, until two agree within 2%.
+
+The command prints ``apd_gain_m`` (``M`` at the last pass), ``apd_sens_uapp`` (``M A_p``, in
+diode current), ``apd_oma_dbm`` (``A_p`` at 51 mA/W) and ``apd_gain_db``, the optical gain over the
+specification's assembly at 2.5 Gb/s, ``10 log10(A / A_p)``; beside them ``apd_trim_code``,
+``apd_excess_noise`` (``F(M)``), ``apd_sens_primary_uapp`` (``A_p``), ``apd_shot_noise_mv`` (the
+shot noise's rms at the last CTLE stage over the band), ``apd_sigma_mv``, ``apd_sigma_full_mv`` and
+``apd_zt_kohm`` (``|Z_tia A_ctle|`` at 158 MHz). The specification's assembly and its noise rows
+still leave shot noise out, so ``apd_gain_db`` sets a figure with its shot noise against one
+without.
+
 What the model leaves out
 -------------------------
 
 * The sampler's own noise. The sampler decides after the LA, whose gain divides its
   input-referred noise at the last CTLE stage, so it is left out with the LA's nonlinearity.
-* The photocurrent's shot noise. The bench photodiode carries none, as in the noise rows. At the
+* The photocurrent's shot noise in the specification's assembly. The bench photodiode carries
+  none, as in the noise rows, and only the avalanche assembly's figures add it. At the
   sensitivity's mean of about 10 uA it would be ``sqrt(2 q I R)`` = 0.09 uA rms at 2.5 Gb/s,
   about 1% of the chain's noise power.
 * Mismatch. The offset term is the specification's 2 uA, not a drawn sample nor the corner's own

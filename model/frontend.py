@@ -19,6 +19,9 @@ BAND_LOW = 10e6
 FULL_BAND = 20e9
 BITS = 127
 LINES_PER_RATE = 8
+CHARGE = 1.602176634e-19    # elementary charge, C
+IONIZATION_RATIO = 0.2      # k of McIntyre's excess noise factor, an assumption not measured on this diode
+MILLIWATT = 1e-3
 
 RESPONSE_COLUMNS = ["frequency", "ipd_re", "ipd_im", "tia_re", "tia_im", "ctle_re", "ctle_im"]
 CTLE_NOISE_COLUMNS = ["frequency", "onoise_spectrum"]
@@ -38,21 +41,24 @@ class FrontEnd:
     la_noise: float             # rms input-referred noise of the LA over the same band, V
     ctle_noise_full: float      # the same from 10 MHz to FULL_BAND, V
     la_noise_full: float
+    multiplication: float = 1.0  # M: the diode's current over its primary photocurrent
+    shot_noise: float = 0.0      # rms multiplied shot noise at the last CTLE stage over the band, V
+    shot_noise_full: float = 0.0
 
     @property
     def response(self):
-        """H(f) = H_pd(f) Z_tia(f) A_ctle(f), volts at the last CTLE stage per ampere of photocurrent."""
-        return self.ladder * self.transimpedance * self.equalizer
+        """M H_pd(f) Z_tia(f) A_ctle(f), volts at the last CTLE stage per ampere of primary photocurrent."""
+        return self.multiplication * self.ladder * self.transimpedance * self.equalizer
 
     @property
     def sigma(self):
-        """The model's noise: the CTLE's and the LA's, uncorrelated, in quadrature, V."""
-        return float(np.hypot(self.ctle_noise, self.la_noise))
+        """The model's noise: the CTLE's, the LA's and the shot noise, uncorrelated, in quadrature, V."""
+        return float(np.hypot(np.hypot(self.ctle_noise, self.la_noise), self.shot_noise))
 
     @property
     def sigma_full(self):
         """The same over the full band, 10 MHz to FULL_BAND, for comparison, V."""
-        return float(np.hypot(self.ctle_noise_full, self.la_noise_full))
+        return float(np.hypot(np.hypot(self.ctle_noise_full, self.la_noise_full), self.shot_noise_full))
 
     @property
     def midband(self):
@@ -81,6 +87,26 @@ def mean_current(ipp):
     """Mean photocurrent of an input of ipp peak to peak at 10 dB extinction."""
     zero, one = prbs.levels(ipp, EXTINCTION_DB)
     return (zero + one) / 2
+
+
+def excess_noise(m, k=IONIZATION_RATIO):
+    """McIntyre's excess noise factor F(M) = k M + (1 - k)(2 - 1/M)."""
+    return k * m + (1 - k) * (2 - 1 / m)
+
+
+def shot_density(primary, m=1.0, k=IONIZATION_RATIO):
+    """The multiplied shot noise of a mean primary photocurrent, 2 q M^2 F(M) I, in A^2/Hz of diode current."""
+    return 2 * CHARGE * m ** 2 * excess_noise(m, k) * primary
+
+
+def dbm(watts):
+    """Optical power in dBm, 1 mW at 0 dBm."""
+    return 10 * np.log10(watts / MILLIWATT)
+
+
+def oma_dbm(ipp, responsivity=RESPONSIVITY):
+    """The optical modulation amplitude of a peak-to-peak primary photocurrent, in dBm."""
+    return float(dbm(ipp / responsivity))
 
 
 def figure(log_path, name):
@@ -121,8 +147,11 @@ def band_rms(path, columns, top):
     return float(np.sqrt(trapezoid(values ** 2, frequency)))
 
 
-def load(rate, response_path, ctle_noise_path, la_noise_path, ctle_full_path, la_full_path):
-    """The front end from its block records: the AC run's lines and the two noise densities, to the bit rate and to FULL_BAND."""
+def load(rate, response_path, ctle_noise_path, la_noise_path, ctle_full_path, la_full_path, multiplication=1.0):
+    """The front end from its block records: the AC run's lines and the two noise densities, to the bit rate and to FULL_BAND.
+
+    The records are per volt of light; the ladder's photocurrent at DC is M times the primary, 51 uA a volt.
+    """
     data = read(response_path, RESPONSE_COLUMNS)
     f1, count = lines(rate)
     expected = f1 * np.arange(1, count + 1)
@@ -133,12 +162,39 @@ def load(rate, response_path, ctle_noise_path, la_noise_path, ctle_full_path, la
     ctle = data[:, 5] + 1j * data[:, 6]
     if np.any(ipd == 0) or np.any(tia == 0):
         raise RecordError(f"{response_path}: a block passes nothing at some line")
-    dc_current = RESPONSIVITY * LIGHT_PER_VOLT
+    dc_current = multiplication * RESPONSIVITY * LIGHT_PER_VOLT
     return FrontEnd(rate=rate, frequency=data[:, 0], ladder=ipd / dc_current, transimpedance=tia / ipd,
                     equalizer=ctle / tia, ctle_noise=band_rms(ctle_noise_path, CTLE_NOISE_COLUMNS, rate),
                     la_noise=band_rms(la_noise_path, LA_NOISE_COLUMNS, rate),
                     ctle_noise_full=band_rms(ctle_full_path, CTLE_NOISE_COLUMNS, FULL_BAND),
-                    la_noise_full=band_rms(la_full_path, LA_NOISE_COLUMNS, FULL_BAND))
+                    la_noise_full=band_rms(la_full_path, LA_NOISE_COLUMNS, FULL_BAND), multiplication=multiplication)
+
+
+def diode_response(sweep_path, frequency, multiplication=1.0):
+    """|H_pd Z_tia A_ctle|^2 at the given frequencies, V^2 at the last CTLE stage per A^2 of diode current.
+
+    From the logarithmic AC sweep, per volt of light, interpolated on log scales; H_pd is 1 at DC.
+    """
+    data = read(sweep_path, RESPONSE_COLUMNS)
+    if data[0, 0] > frequency[0] * (1 + 1e-6) or data[-1, 0] < frequency[-1] * (1 - 1e-6):
+        raise RecordError(f"{sweep_path}: the sweep from {data[0, 0]:.6e} to {data[-1, 0]:.6e} Hz does not span "
+                          f"{frequency[0]:.6e} to {frequency[-1]:.6e} Hz")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise RecordError(f"{sweep_path}: the frequencies do not rise")
+    power = (data[:, 5] ** 2 + data[:, 6] ** 2) / (multiplication * RESPONSIVITY * LIGHT_PER_VOLT) ** 2
+    if np.any(power <= 0):
+        raise RecordError(f"{sweep_path}: the last CTLE stage passes nothing at some frequency")
+    return np.exp(np.interp(np.log(frequency), np.log(data[:, 0]), np.log(power)))
+
+
+def shot_rms(sweep_path, grid_path, top, current_density, multiplication=1.0):
+    """sqrt of the integral of S_i |H_pd Z_tia A_ctle|^2 over a noise record's frequencies, 10 MHz to top.
+
+    S_i is the shot noise's density in A^2/Hz of diode current; the integral is the trapezoid rule's.
+    """
+    frequency, _ = density(grid_path, CTLE_NOISE_COLUMNS, top)
+    values = current_density * diode_response(sweep_path, frequency, multiplication)
+    return float(np.sqrt(trapezoid(values, frequency)))
 
 
 def pulse(front):

@@ -291,6 +291,109 @@ def test_midband_is_the_noise_band_middle_on_a_log_scale():
     assert synthetic_front().zt_mid == pytest.approx(Z0 * GAIN * abs(zero(158.11e6)), rel=1e-3)
 
 
+@pytest.mark.parametrize("k", [0.0, 0.2, 1.0])
+def test_excess_noise_is_one_without_multiplication(k):
+    assert frontend.excess_noise(1.0, k) == pytest.approx(1.0, rel=1e-12)
+
+
+def test_excess_noise_in_closed_form():
+    # k = 0.2 at M = 5.3: 1.06 + 0.8 (2 - 1/5.3); k = 1 gives M, k = 0 tends to 2
+    assert frontend.excess_noise(5.3) == pytest.approx(1.06 + 0.8 * (2 - 1 / 5.3), rel=1e-12)
+    assert frontend.excess_noise(5.3, 1.0) == pytest.approx(5.3, rel=1e-12)
+    assert frontend.excess_noise(1e6, 0.0) == pytest.approx(2.0, rel=1e-5)
+
+
+def test_shot_density_without_multiplication_is_two_q_i():
+    # 1 mA: 3.204e-22 A^2/Hz, 17.9 pA/rtHz
+    assert frontend.shot_density(1e-3) == pytest.approx(2 * 1.602176634e-19 * 1e-3, rel=1e-12)
+    assert np.sqrt(frontend.shot_density(1e-3)) == pytest.approx(17.90e-12, rel=1e-3)
+
+
+def test_shot_density_grows_with_m_squared_f():
+    m = 5.3
+    assert frontend.shot_density(10e-6, m) == pytest.approx(frontend.shot_density(10e-6) * m ** 2 * frontend.excess_noise(m),
+                                                            rel=1e-12)
+
+
+@pytest.mark.parametrize("ipp, expected", [(51e-6, 0.0), (5.1e-6, -10.0), (510e-6, 10.0), (15.415e-6, -5.196)])
+def test_oma_in_dbm_at_51_ma_per_w(ipp, expected):
+    assert frontend.oma_dbm(ipp) == pytest.approx(expected, abs=1e-3)
+
+
+def test_dbm_of_a_milliwatt_is_zero():
+    assert frontend.dbm(1e-3) == pytest.approx(0.0, abs=1e-12)
+    assert frontend.dbm(2e-3) == pytest.approx(3.0103, abs=1e-4)
+
+
+def test_multiplied_records_give_the_same_ladder(tmp_path):
+    # M times the photocurrent for the same light: the ladder and the transimpedance stay, the response is M times
+    m = 5.3
+    paths = write_records(tmp_path)
+    data = np.loadtxt(paths[0], skiprows=1)
+    data[:, 1:] *= m
+    wrdata(paths[0], frontend.RESPONSE_COLUMNS, data)
+    front = frontend.load(RATE, *paths, multiplication=m)
+    assert front.multiplication == m
+    assert np.allclose(front.ladder, 1 / zero(front.frequency), rtol=1e-8)
+    assert np.allclose(front.transimpedance, Z0 * zero(front.frequency), rtol=1e-8)
+    assert np.allclose(front.response, m * Z0 * GAIN, rtol=1e-8)
+
+
+def test_multiplication_divides_the_sensitivity_in_primary_current():
+    # the offset is 2 uA of diode current, so only the primary's response grows M times
+    m = 4.0
+    front = synthetic_front()
+    front.multiplication = m
+    zt, sigma, offset = closed_form()
+    assert frontend.analyse(front)["sens_a"] == pytest.approx(prbs_sensitivity(m * zt, sigma, offset), rel=SERIES)
+
+
+def test_shot_noise_adds_in_quadrature():
+    front = synthetic_front()
+    front.shot_noise, front.shot_noise_full = 0.8e-3, 3e-3
+    assert front.sigma == pytest.approx(np.sqrt(CTLE_MV ** 2 + LA_MV ** 2 + 0.8 ** 2) * 1e-3, rel=1e-12)
+    assert front.sigma_full == pytest.approx(np.sqrt(2 ** 2 + 1 ** 2 + 3 ** 2) * 1e-3, rel=1e-12)
+
+
+def sweep_record(path, m=1.0, top=frontend.FULL_BAND):
+    """The logarithmic sweep of the synthetic front end, 40 points a decade from 1 MHz, per volt of light."""
+    f = 1e6 * 10 ** (np.arange(int(round(40 * np.log10(top / 1e6))) + 1) / 40)
+    ipd = m * DC_CURRENT / zero(f)
+    tia = ipd * Z0 * zero(f)
+    ctle = tia * GAIN
+    return wrdata(path, frontend.RESPONSE_COLUMNS, np.column_stack([f, ipd.real, ipd.imag, tia.real, tia.imag, ctle.real,
+                                                                      ctle.imag]))
+
+
+@pytest.mark.parametrize("m", [1.0, 5.3])
+def test_shot_noise_through_a_flat_chain(tmp_path, m):
+    # a flat Z0 A from the diode's current: sqrt(S (R - 10 MHz)) Z0 A, whatever M
+    sweep = sweep_record(tmp_path / "sweep.txt", m)
+    grid = noise_record(tmp_path / "noise.txt", band(RATE, 1000))
+    density = frontend.shot_density(10e-6, m)
+    rms = frontend.shot_rms(sweep, grid, RATE, density, m)
+    assert rms == pytest.approx(np.sqrt(density * (RATE - frontend.BAND_LOW)) * Z0 * GAIN, rel=1e-6)
+
+
+def test_shot_noise_follows_the_response(tmp_path):
+    # a single pole at F0 after the diode: S (Z0 A)^2 F0 [atan(f / F0)] over the band
+    f = 1e6 * 10 ** (np.arange(175) / 40)
+    ctle = DC_CURRENT * Z0 * GAIN / zero(f)
+    sweep = wrdata(tmp_path / "sweep.txt", frontend.RESPONSE_COLUMNS,
+                   np.column_stack([f, np.ones_like(f), 0 * f, np.ones_like(f), 0 * f, ctle.real, ctle.imag]))
+    grid = noise_record(tmp_path / "noise.txt", band(RATE, 1000))
+    density = frontend.shot_density(10e-6)
+    expected = density * (Z0 * GAIN) ** 2 * F0 * (np.arctan(RATE / F0) - np.arctan(frontend.BAND_LOW / F0))
+    assert frontend.shot_rms(sweep, grid, RATE, density) == pytest.approx(np.sqrt(expected), rel=2e-3)
+
+
+def test_sweep_short_of_the_band_fails(tmp_path):
+    sweep = sweep_record(tmp_path / "sweep.txt", top=2e9)
+    grid = noise_record(tmp_path / "noise.txt", band(RATE, 1000))
+    with pytest.raises(RecordError, match="span"):
+        frontend.shot_rms(sweep, grid, RATE, 1e-24)
+
+
 @pytest.mark.parametrize("index", range(len(NAMES)))
 def test_missing_record_fails(tmp_path, index):
     paths = write_records(tmp_path)
