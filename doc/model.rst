@@ -99,10 +99,10 @@ Block runs
 ----------
 
 The ``sensitivity`` bench is a command, ``python3 -m model.sensitivity``, that signoff runs at each
-corner with the cells tia_core, ctle, ota_pair, la and bias (tia_core and ota_pair extracted). It
-writes its decks around the corner's ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` in
-``$SIGNOFF_DIR``, and stops with no figure if ngspice fails, a record is missing or garbled, or the
-eye is closed. For each rate setting:
+corner with the cells tia_core, ctle, ota_pair, offset_amplifier, la, bias and apd_bias (the drawn
+cells extracted). It writes its decks around the corner's ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST`` in ``$SIGNOFF_DIR``, and stops with no figure if ngspice fails, a record is
+missing or garbled, or the eye is closed, in either assembly. For each rate setting:
 
 * ``bench/frontend_small_signal.spice``: the receiver with the photodiode and the sampler load at
   a mean photocurrent, closed loop. An AC run on the lines ``f_k`` records the photocurrent, the
@@ -163,6 +163,13 @@ shot noise's rms at the last CTLE stage over the band), ``apd_sigma_mv``, ``apd_
 ``apd_zt_kohm`` (``|Z_tia A_ctle|`` at 158 MHz). The specification's assembly and its noise rows
 still leave shot noise out, so ``apd_gain_db`` sets a figure with its shot noise against one
 without.
+
+At tt (``signoff sim signoff/viello.toml sensitivity --corner tt`` on commit 940e9e9, apd_bias on
+its schematic) the trim picks code 17 (M = 5.195 at 27 C), and the third pass, at 1.89 uA of
+primary mean, ends at ``M`` = 5.249 and ``F(M)`` = 2.50: 3.072 uApp of primary photocurrent, 16.125 uApp
+of diode current, -12.20 dBm OMA against -5.19 dBm in the specification's assembly, a gain of
+7.01 dB. The shot noise is 0.418 mV rms at the last CTLE stage, and ``sigma`` 1.340 mV against
+1.263 mV there.
 
 What the model leaves out
 -------------------------
