@@ -138,7 +138,9 @@ photocurrent at 51 mA/W, and the diode adds the multiplied shot noise of its mea
 
 each from 10 MHz to ``R``. ``F`` is McIntyre's excess noise factor, and the ionization ratio
 ``k = 0.2`` is an assumption, not measured on this diode. The shot noise passes through the same
-response as the signal: ``|H|^2`` is taken from the logarithmic AC sweep, interpolated on log
+response as the signal, since each primary carrier reaches the junction through the same diffusion
+and is multiplied there (Campbell's theorem); through ``Z_tia A_ctle`` alone, past the ladder, it
+would be 0.74 mV rms at tt instead of 0.42 mV. ``|H|^2`` is taken from the logarithmic AC sweep, interpolated on log
 scales onto the points of the noise record, and integrated there by the trapezoid rule. ``I_p`` is
 the mean primary photocurrent of the run. The offset stays 2 uA of diode current at the TIA's
 input, ``v_os`` as above. The sensitivity ``A_p`` that the model then finds is in primary
