@@ -4,9 +4,9 @@ xcore vdd vss rate rateb in out rin rout vcan iref vbl tia_core
 
 * avalanche mode: the junctions fall from 480 and 240 fF at 0.6 V to 223 and 111 fF at 12.3 V, so apd switches
 * the difference back onto both inputs; the replica's dummy is a dark half-area diode on pdr, off the ip
-xcam in cam cap_cmim w=13.1u l=13.1u $ 257 fF
+xcam in cam cap_cmim w=13.1u l=13.1u $ 257 fF, 480 less 223 fF; at the mim's -10 % it peaks less than 480 fF of junction
 xsam cam apd vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ under 100 ohm at ss_cold, a 26 ps corner with the capacitor
-xcar rin car cap_cmim w=9.25u l=9.25u $ 128 fF
+xcar rin car cap_cmim w=9.25u l=9.25u $ 128 fF, half of xcam, the replica's time constants as the main input's
 xsar car apd vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * reference low-pass
