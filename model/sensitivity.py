@@ -1,5 +1,5 @@
-"""sensitivity: the front end's block runs at this corner, then the model's sensitivity at BER 1e-12 for both rates,
-and at 2.5 Gb/s in the avalanche assembly at its trimmed code.
+"""sensitivity: the front end's block runs at this corner, then the model's sensitivity at BER 1e-12 for both rates;
+with the argument apd, at 2.5 Gb/s in the avalanche assembly at its trimmed code instead.
 
 The AC and noise runs sit at the mean photocurrent of the input at the sensitivity: the first at the
 binding input's mean, each next one at the mean of the figure before, until two agree within 2%. The
@@ -14,6 +14,9 @@ from measure.record import RecordError, fail
 from model import frontend, link, spice
 
 RATES = {"2g5": (2.5e9, 1, 80e-6), "1g25": (1.25e9, 0, 40e-6)}
+# the specification's assembly's sensitivity at 2.5 Gb/s at tt, about 15.4 uApp: where the avalanche runs start
+SPEC_2G5 = 15.4e-6
+TARGET_M = 5.3
 PASSES = 4
 AGREE = 0.02
 
@@ -103,7 +106,7 @@ def write_ber(path, front, result):
 
 
 def avalanche_figures(folder, sens_a):
-    """The avalanche assembly at 2.5 Gb/s and its trimmed code, against the specification's sensitivity sens_a.
+    """The avalanche assembly at 2.5 Gb/s and its trimmed code, starting from the primary sensitivity sens_a.
 
     The model's sensitivity is in primary photocurrent; M times it is the diode's.
     """
@@ -117,21 +120,24 @@ def avalanche_figures(folder, sens_a):
             f"apd_sens_uapp = {front.multiplication * primary * 1e6:.3f}",
             f"apd_sens_primary_uapp = {primary * 1e6:.4f}",
             f"apd_oma_dbm = {frontend.oma_dbm(primary):.3f}",
-            f"apd_gain_db = {10 * np.log10(sens_a / primary):.3f}",
             f"apd_shot_noise_mv = {front.shot_noise * 1e3:.4f}",
             f"apd_sigma_mv = {result['sigma_v'] * 1e3:.4f}",
             f"apd_sigma_full_mv = {front.sigma_full * 1e3:.4f}",
             f"apd_zt_kohm = {result['zt_ohm'] / 1e3:.4f}"]
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["apd"]):
+        fail("usage: python3 -m model.sensitivity [apd]")
     try:
         _, _, folder = spice.environment()
+        if argv == ["apd"]:
+            print("\n".join(avalanche_figures(folder / "apd", SPEC_2G5 / TARGET_M)))
+            return 0
         lines = []
-        sens = {}
         for tag, (rate, setting, start) in RATES.items():
             front, result = solve(folder / tag, rate, setting, start)
-            sens[tag] = result["sens_a"]
             write_ber(folder / tag / "ber.txt", front, result)
             suffix = "" if tag == "2g5" else f"_{tag}"
             _, ctle_density = frontend.density(folder / tag / "noise_density.txt", frontend.CTLE_NOISE_COLUMNS, rate)
@@ -153,7 +159,6 @@ def main():
                       f"main_cursor_kohm_{tag} = {result['main_v_per_a'] / 1e3:.4f}",
                       f"isi_kohm_{tag} = {result['isi_v_per_a'] / 1e3:.4f}",
                       f"eye_kohm_{tag} = {result['eye_v_per_a'] / 1e3:.4f}"]
-        lines += avalanche_figures(folder / "apd", sens["2g5"])
     except (RecordError, link.ModelError) as error:
         fail(str(error))
     print("\n".join(lines))
