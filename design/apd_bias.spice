@@ -83,7 +83,12 @@ xlno vx na vss vss sg13_lv_nmos w=1u l=4u
 xlnc pc nb vss vss sg13_lv_nmos w=1u l=4u
 xlpc pc pc vdd vdd sg13_lv_pmos w=1u l=4u
 xlpo vx pc vdd vdd sg13_lv_pmos w=1u l=4u
-xlc vx vss cap_cmim w=163u l=163u $ integrator, 40 pF: near 1 kHz crossing at 430 uA/V by hand
+xlc1 vx vss cap_cmim w=66.54u l=66.54u $ integrator, 40 pF in six tiles: near 1 kHz crossing at 430 uA/V by hand
+xlc2 vx vss cap_cmim w=66.54u l=66.54u
+xlc3 vx vss cap_cmim w=66.54u l=66.54u
+xlc4 vx vss cap_cmim w=66.54u l=66.54u
+xlc5 vx vss cap_cmim w=66.54u l=66.54u
+xlc6 vx vss cap_cmim w=66.54u l=66.54u
 xlvx vx apdb vss vss sg13_lv_nmos w=0.5u l=0.13u $ empties the integrator while apd is low
 xlst d vx sst vss sg13_lv_nmos w=1u l=2u $ steal, weak enough to stay off with vx at rest, 0.15 V at ff_hot
 xlrs sst vss vss rppd w=2u l=231u $ degeneration, the steal reaches the whole output below vx = 0.9 V
