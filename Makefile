@@ -18,7 +18,7 @@ stimuli := $(STIM)/prbs7_2g5.spice $(STIM)/prbs7_1g25.spice $(STIM)/prbs7_3g2.sp
 layouts := $(GDS)/tia_core.gds $(GDS)/ota_pair.gds $(GDS)/ctle.gds $(GDS)/la.gds $(GDS)/bias.gds \
 	$(GDS)/offset_amplifier.gds
 
-.PHONY: all venv test eye sim layout layout-plots model-runs eye-runs model-plots eye-plots plots table crossed op-grid dark-margin signoff clean
+.PHONY: all venv test eye sim layout layout-plots model-runs eye-runs apd-runs model-plots eye-plots apd-plots plots table crossed op-grid dark-margin signoff clean
 
 all: $(stimuli) layout
 
@@ -79,6 +79,7 @@ doc/cells_layout.png: $(CELLS_SHOWN:%=$(GDS)/%.gds) doc/plot_layout.py
 SENSITIVITY := build/signoff/viello.sim.sensitivity/spec/sensitivity
 EYE_2G5 := build/signoff/viello.sim.eye_2g5/spec/eye_2g5
 EYE_1G25 := build/signoff/viello.sim.eye_1g25/spec/eye_1g25
+APD_TRIM := build/signoff/viello.sim.apd_trim/spec/apd_trim
 
 model-runs: all
 	signoff sim signoff/viello.toml sensitivity
@@ -87,6 +88,12 @@ model-runs: all
 eye-runs: all
 	signoff sim signoff/viello.toml eye_2g5
 	signoff sim signoff/viello.toml eye_1g25
+
+apd-runs: all
+	signoff sim signoff/viello.toml apd_trim
+
+apd-plots: apd-runs
+	$(PYTHON) doc/plot_apd.py $(APD_TRIM) doc/apd_gain.png
 
 model-plots: model-runs
 	$(PYTHON) doc/plot_model.py response $(SENSITIVITY) doc/response.png
@@ -132,7 +139,7 @@ table:
 
 # the datasheet's pictures; the runs go one at a time even under -j
 .NOTPARALLEL: plots
-plots: model-plots eye-plots layout-plots
+plots: model-plots eye-plots apd-plots layout-plots
 
 signoff: all
 	for config in signoff/*.toml; do \

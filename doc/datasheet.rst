@@ -23,15 +23,25 @@ Pins
    * - vdd, vss
      - supply
      - 1.08 to 1.32 V
-   * - vpd
-     - supply
-     - photodiode cathode, tied to vdd
    * - pd
      - input
      - photodiode anode; the photocurrent flows into this pin
+   * - pdr
+     - input
+     - anode of the replica's dummy, a dark photodiode of half the area beside the main one
    * - rate
      - static input
      - high selects 2.5 Gb/s, low selects 1.25 Gb/s
+   * - apd
+     - static input
+     - high selects the avalanche mode (see "Avalanche assembly"); low in the specification's assembly
+   * - trim[4:0]
+     - static inputs
+     - one-point trim of the avalanche bias; tied low when ``apd`` is low
+   * - apdctl
+     - output
+     - control current sunk from the external converter's feedback node; tied to vss, or left
+       open, when no converter is fitted
    * - outp, outn
      - output
      - limited differential data, about 0.12 V under vdd, for a sampler's input pair

@@ -221,16 +221,24 @@ def cmd_loop(folder):
     return lines
 
 
-def signal_bench(folder, deck, expect=(), rates=(1,)):
+def signal_bench(folder, deck, expect=(), rates=(None,)):
     """A signal deck of the avalanche assembly at the trimmed code, with its M at the corner's temperature, at each
-    rate setting; (code, point, [log])."""
+    rate setting given (None: the deck sets its own); (code, point, [log])."""
     code, _ = trim(folder)
     point = gain_at(folder, code)
+    # the deck's own title gives way to the run's
+    title, rest = Path(spice.ROOT, "bench", f"{deck}.spice").read_text().split("\n", 1)
     logs = []
     for rate in rates:
-        text = spice.deck(f"{deck} at trim {code}, m {point['m']:.4f}, rate {rate}", f"bench/{deck}.spice",
-                          params=[("trim", code), ("mgain", point["m"]), ("ripple", RIPPLE), ("rate", rate)])
-        logs.append(spice.run(folder / f"{deck}_rate_{rate}", deck, text, expect=expect))
+        run = folder / (deck if rate is None else f"{deck}_rate_{rate}")
+        run.mkdir(parents=True, exist_ok=True)
+        path = run / f"{deck}.body.spice"
+        path.write_text(rest)
+        params = [("trim", code), ("mgain", point["m"]), ("ripple", RIPPLE)]
+        params += [] if rate is None else [("rate", rate)]
+        text = spice.deck(f"{title}; trim {code}, m {point['m']:.4f}" + ("" if rate is None else f", rate {rate}"),
+                          path, params=params)
+        logs.append(spice.run(run, deck, text, expect=expect))
     return code, point, logs
 
 
@@ -238,13 +246,13 @@ def signal_bench(folder, deck, expect=(), rates=(1,)):
 def cmd_eye(folder):
     code, point, _ = signal_bench(folder, "eye_apd_2g5", expect=["eye.txt"])
     stimulus = json.loads(Path(spice.ROOT, "build/stim/prbs7_2g5.json").read_text())
-    data = read(folder / "eye_apd_2g5_rate_1" / "eye.txt", ["time", "vdiff"])
+    data = read(folder / "eye_apd_2g5" / "eye.txt", ["time", "vdiff"])
     figures = eye.measure(data[:, 0], data[:, 1], stimulus)
     return [f"trim_code = {code}", f"m = {point['m']:.4f}", f"eye_height_mv = {figures['eye_height_mv']:.2f}",
             f"eye_width_ui = {figures['eye_width_ui']:.4f}", f"bit_errors = {figures['bit_errors']}"]
 
 
-def cmd_figures(deck, names, rates=(1,)):
+def cmd_figures(deck, names, rates=(None,)):
     """A deck's figures, each the greatest over the rate settings, with each setting's own."""
     def command(folder):
         code, point, logs = signal_bench(folder, deck, rates=rates)
