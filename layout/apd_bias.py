@@ -68,11 +68,13 @@ SPINE_PITCH, SPINE_WIDTH = 1.6, 0.8
 TRACK, TRACK_PITCH = 0.4, 0.8
 GAP = 0.8
 ROW_SPACE = 4.0
+CLEARANCE, RING = 1.0, 0.8
 
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "nwell": (31, 0), "metal1": (8, 0), "metal2": (10, 0),
-          "metal3": (30, 0), "metal5": (67, 0), "topmetal1": (126, 0), "polyres": (128, 0)}
+          "metal3": (30, 0), "metal4": (50, 0), "metal5": (67, 0), "topmetal1": (126, 0), "polyres": (128, 0)}
 STACKS = {"poly": ("GatPoly", "Metal1"), "m12": ("Metal1", "Metal2"), "m23": ("Metal2", "Metal3"),
-          "m35": ("Metal3", "Metal5"), "m3t": ("Metal3", "TopMetal1")}
+          "m24": ("Metal2", "Metal4"), "m34": ("Metal3", "Metal4"), "m35": ("Metal3", "Metal5"),
+          "m3t": ("Metal3", "TopMetal1")}
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
@@ -128,70 +130,89 @@ def dummy(tokens, index, devices, well):
     return (f"{float(w[:-1]) / fingers:g}u", l, 1, well, well, well)
 
 
-def device_row(kind, well, pattern, devices, base):
-    """A row whose lowest track sits above base, strips down to tracks under it, gates up to tracks over it;
-    returns the top of its gate tracks and its width."""
-    model = f"sg13_lv_{kind}"
+def place(kind, well, pattern, devices, y0):
+    """The row's PCells from x = 0 with their active's bottom at y0; returns each one's (gate net, fingers,
+    (net, strip) pairs) and the row's right edge."""
     tokens = pattern.split()
-    found = [devices.get(t) or dummy(tokens, i, devices, well) for i, t in enumerate(tokens)]
-    y0 = base + 2.0 + TRACK_PITCH * len({net for device in found for net in device[4:]} | {well})
     x, placed = 0.0, []
-    for w, l, fingers, gate, drain, source in found:
-        cell = pcell(kind, model=model, w=w, l=l, ng=str(fingers))
-        activ = boxes(cell, "activ", 0, 0)[0]
-        put(cell, x - activ.left, y0)
-        strips = [b for b in boxes(cell, "metal1", x - activ.left, y0) if b.height() > 0.2]
-        gates = boxes(cell, "poly", x - activ.left, y0)
-        nets = [source if i % 2 == 0 else drain for i in range(len(strips))]
-        placed.append((gate, gates, list(zip(nets, strips))))
-        x += activ.width() + GAP
-    height = max(s.top for _, _, pairs in placed for _, s in pairs) - y0
+    for i, token in enumerate(tokens):
+        w, l, fingers, gate, drain, source = devices.get(token) or dummy(tokens, i, devices, well)
+        cell = pcell(kind, model=f"sg13_lv_{kind}", w=w, l=l, ng=str(fingers))
+        left = x - boxes(cell, "activ", 0, 0)[0].left
+        put(cell, left, y0)
+        strips = [b for b in boxes(cell, "metal1", left, y0) if b.height() > 0.2]
+        nets = [source if k % 2 == 0 else drain for k in range(len(strips))]
+        placed.append((gate, boxes(cell, "poly", left, y0), list(zip(nets, strips))))
+        x = boxes(cell, "activ", left, y0)[0].right + GAP
+    return placed, x - GAP
 
-    # strips down to their tracks, the well's lowest, over the row's tap
+
+def join_strips(placed, well, y0):
+    """Each strip down to its net's track under the row, the well's lowest; returns {net: (y, last x)}."""
     nets = list(dict.fromkeys([well] + [n for _, _, pairs in placed for n, _ in pairs if n != well]))
     level = {net: y0 - 1.0 - TRACK_PITCH * (len(nets) - 1 - i) for i, net in enumerate(nets)}
     level[well] = y0 - 1.0 - TRACK_PITCH * len(nets)
-    pieces = {well: level[well]}
+    tracks = {}
     for _, _, pairs in placed:
         for net, strip in pairs:
+            cx = strip.center().x
             rect("metal1", strip.left, level[net], strip.right, strip.bottom + 0.1)
-            via("m12", (strip.left + strip.right) / 2, level[net])
-            pieces[net] = level[net]
-    # join gates: a poly bar over the fingers, a contact at each end, up to the gate tracks
-    gate_nets = list(dict.fromkeys(g for g, _, _ in placed))
-    above = {net: y0 + height + 1.2 + TRACK_PITCH * i for i, net in enumerate(gate_nets)}
-    reaches = {}
+            via("m12", cx, level[net])
+            tracks[net] = (level[net], max(tracks.get(net, (0, 0.0))[1], cx))
+    return tracks
+
+
+def join_gates(placed, ceiling):
+    """A poly bar over each device's fingers, a contact at each end, up to its net's track over the row;
+    returns {net: (y, last x)}."""
+    nets = list(dict.fromkeys(g for g, _, _ in placed))
+    level = {net: ceiling + 1.2 + TRACK_PITCH * i for i, net in enumerate(nets)}
+    tracks = {}
     for gate, fingers, _ in placed:
         edge = fingers[0].top
         rect("poly", fingers[0].left, edge - 0.05, fingers[-1].right, edge + 0.35)
         for finger in (fingers[0], fingers[-1]):
-            cx = (finger.left + finger.right) / 2
+            cx = finger.center().x
             via("poly", cx, edge + 0.2)
-            rect("metal1", cx - 0.13, edge + 0.12, cx + 0.13, above[gate])
-            via("m12", cx, above[gate])
-            reaches[above[gate]] = max(reaches.get(above[gate], 0.0), cx)
-    # straps: every track from the spines' edge to its last cut
-    for _, _, pairs in placed:
-        for net, strip in pairs:
-            reaches[level[net]] = max(reaches.get(level[net], 0.0), (strip.left + strip.right) / 2)
-    reaches[level[well]] = x - GAP
-    for net, y in list(pieces.items()) + [(g, above[g]) for g in gate_nets]:
-        rect("metal2", -0.2, y - TRACK / 2, reaches[y] + 0.2, y + TRACK / 2)
+            rect("metal1", cx - 0.13, edge + 0.12, cx + 0.13, level[gate])
+            via("m12", cx, level[gate])
+            tracks[gate] = (level[gate], max(tracks.get(gate, (0, 0.0))[1], cx))
+    return tracks
+
+
+def straps(tracks):
+    """Every track from the spines' edge at x = 0 to its last cut."""
+    for net, (y, last) in tracks.items():
+        rect("metal2", -0.2, y - TRACK / 2, last + 0.2, y + TRACK / 2)
         reach(net, ("metal2", y, TRACK))
 
-    # the row's tap under its well's track, and the well of a pmos row around both
-    width = x - GAP
-    tap = pcell("ntap1" if kind == "pmos" else "ptap1", w=f"{width:.2f}u", l="1u")
-    tap_y = level[well] - 0.5
-    put(tap, 0, tap_y)
+
+def tap(kind, width, y, ceiling):
+    """The row's tap under its well's track, and the well of a pmos row around both."""
+    put(pcell("ntap1" if kind == "pmos" else "ptap1", w=f"{width:.2f}u", l="1u"), 0, y - 0.5)
     if kind == "pmos":
-        rect("nwell", -0.6, tap_y - 0.6, width + 0.6, y0 + height + 0.6)
-    return y0 + height + 1.2 + TRACK_PITCH * len(gate_nets), width
+        rect("nwell", -0.6, y - 1.1, width + 0.6, ceiling + 0.6)
+
+
+def device_row(kind, well, pattern, devices, base):
+    """One row whose lowest track sits above base; returns the top of its gate tracks."""
+    tokens = pattern.split()
+    found = [devices.get(t) or dummy(tokens, i, devices, well) for i, t in enumerate(tokens)]
+    y0 = base + 2.0 + TRACK_PITCH * len({net for device in found for net in device[4:]} | {well})
+    placed, width = place(kind, well, pattern, devices, y0)
+    ceiling = max(strip.top for _, _, pairs in placed for _, strip in pairs)
+    below = join_strips(placed, well, y0)
+    below[well] = (below[well][0], width)
+    over = join_gates(placed, ceiling)
+    straps(below)
+    straps(over)
+    tap(kind, width, below[well][0], ceiling)
+    return max(y for y, _ in over.values()), width
 
 
 # resistors
 def resistor_lines(x0, y0):
-    """The lines of LINES from (x0, y0), lying along x; returns the top of the bank and its right edge."""
+    """The lines of LINES from (x0, y0), lying along x; returns the top of the bank."""
     heads, y, kind_before = [], y0, LINES[0][0]
     for line, (kind, w, l, left_net, right_net) in enumerate(LINES):
         if kind != kind_before:
@@ -213,10 +234,14 @@ def resistor_lines(x0, y0):
     for (net, side), members in joints.items():
         if net in outer:
             for _, head in members:
+                # up to metal4, which crosses the device rows to the spines
                 cx, cy = head.center().x, head.center().y
                 via("m12", cx, cy)
-                rect("metal2", -0.2, cy - TRACK / 2, cx + 0.2, cy + TRACK / 2)
-                reach(net, ("metal2", cy, TRACK))
+                via("m24", cx, cy)
+                rect("metal2", cx - 0.3, cy - 0.3, cx + 0.3, cy + 0.3)
+                rect("metal3", cx - 0.3, cy - 0.3, cx + 0.3, cy + 0.3)
+                rect("metal4", -0.2, cy - TRACK / 2, cx + 0.2, cy + TRACK / 2)
+                reach(net, ("metal4", cy, TRACK))
             continue
         (a, first), (b, second) = members
         if abs(a - b) == 1:
@@ -225,35 +250,36 @@ def resistor_lines(x0, y0):
             # a jumper on metal2 past the lines between
             x = right + 1.0 if side == "right" else first.left - 1.0
             for head in (first, second):
-                rect("metal1", head.left, head.bottom, x + 0.2, head.top)
+                rect("metal1", head.center().x, head.bottom, x, head.top)
                 via("m12", x, head.center().y)
             rect("metal2", x - 0.2, first.center().y, x + 0.2, second.center().y)
-    return y, right + 1.5
+    return y
 
 
 # capacitor tiles
-def tiles(x0):
-    """TILES tiles from x0 at y = 0, each plate joined to its neighbour's; exits below to the spines."""
+def tiles(x0, y0):
+    """TILES tiles from (x0, y0), each plate joined to its neighbour's; exits below them to the spines, over
+    the device rows; returns the tiles' top."""
     cell = pcell("cmim", w=f"{TILE}u", l=f"{TILE}u")
     for k in range(TILES):
         x = x0 + k * TILE_PITCH
-        put(cell, x, 0)
+        put(cell, x, y0)
         if k + 1 < TILES:
-            rect("metal5", x + TILE, 4, x + TILE_PITCH, TILE - 4)
-            rect("topmetal1", x + TILE - 1, 8, x + TILE_PITCH + 1, TILE - 8)
+            rect("metal5", x + TILE, y0 + 4, x + TILE_PITCH, y0 + TILE - 4)
+            rect("topmetal1", x + TILE - 1, y0 + 8, x + TILE_PITCH + 1, y0 + TILE - 8)
     # the bottom plates' bar and the top plates' bar under the tiles, from the spines' edge
     right = x0 + (TILES - 1) * TILE_PITCH + TILE
     for k in range(TILES):
         x = x0 + k * TILE_PITCH
         if k % 2 == 0:
-            rect("metal5", x + 8, -6, x + TILE - 8, 0)
+            rect("metal5", x + 8, y0 - 6, x + TILE - 8, y0)
         else:
-            rect("topmetal1", x + 10, -14, x + TILE - 10, 1)
-    rect("metal5", -0.1, -8, right - 8, -4)
-    reach("vss", ("metal5", -6, 4.0))
-    rect("topmetal1", -0.1, -16, right - 10, -12)
-    reach("vx", ("topmetal1", -14, 4.0))
-    return TILE + 0.6
+            rect("topmetal1", x + 10, y0 - 14, x + TILE - 10, y0 + 1)
+    rect("metal5", -0.1, y0 - 8, right - 8, y0 - 4)
+    reach("vss", ("metal5", y0 - 6, 4.0))
+    rect("topmetal1", -0.1, y0 - 16, right - 10, y0 - 12)
+    reach("vx", ("topmetal1", y0 - 14, 4.0))
+    return y0 + TILE + 0.6
 
 
 # spines and labels
@@ -266,13 +292,34 @@ def spines():
         levels = [y for _, y, _ in ends[net]]
         found[net] = rect("metal3", x - SPINE_WIDTH / 2, min(levels) - 2.5, x + SPINE_WIDTH / 2, max(levels) + 4.5)
         for layer, y, width in ends[net]:
-            if layer == "metal2":
+            if layer in ("metal2", "metal4"):
                 rect(layer, x - 0.2, y - width / 2, 0.0, y + width / 2)
-                via("m23", x, y)
+                via({"metal2": "m23", "metal4": "m34"}[layer], x, y)
             else:
                 via({"metal5": "m35", "topmetal1": "m3t"}[layer], x, y, 2, 2)
                 rect(layer, x - 0.4, y - width / 2, 0.0, y + width / 2)
     return found
+
+
+# guard ring
+def guard_ring(spine):
+    """A substrate ring around the cell, its bottom bar cut up to the vss spine."""
+    inner = top.dbbox().enlarged(CLEARANCE, CLEARANCE)
+    outer = inner.enlarged(RING, RING)
+    across = pcell("ptap1", w=f"{outer.width():.2f}u", l=f"{RING:.2f}u")
+    upright = pcell("ptap1", w=f"{RING:.2f}u", l=f"{inner.height() - 2 * CLEARANCE:.2f}u")
+    put(across, outer.left, outer.bottom)
+    put(across, outer.left, inner.top)
+    put(upright, outer.left, inner.bottom + CLEARANCE)
+    put(upright, inner.right, inner.bottom + CLEARANCE)
+    # metal closes the corners between the side bars and the top and bottom bars
+    rect("metal1", outer.left, outer.bottom, outer.left + RING, outer.top)
+    rect("metal1", inner.right, outer.bottom, outer.right, outer.top)
+    x, y = spine.center().x, outer.bottom + RING / 2
+    rect("metal3", spine.left, y, spine.right, spine.bottom)
+    via("m12", x, y)
+    via("m23", x, y)
+    rect("metal2", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
 
 
 def label(layer, net, box):
@@ -282,11 +329,17 @@ def label(layer, net, box):
 
 
 def main():
-    bank_top, bank_right = resistor_lines(1.0, 0.0)
-    y = max(bank_top, tiles(bank_right + 4.0))
-    for kind, well, pattern, devices in ROWS:
-        y, _ = device_row(kind, well, pattern, devices, y + ROW_SPACE)
+    """The short rows up the left, the tiles and the resistors beside them, the trim units' row over all."""
+    y, right = 0.0, 0.0
+    for kind, well, pattern, devices in ROWS[:-1]:
+        y, width = device_row(kind, well, pattern, devices, y + ROW_SPACE)
+        right = max(right, width)
+    tiles_top = tiles(right + 6.0, ROW_SPACE + 16.0)
+    bank_top = resistor_lines(right + 6.0, tiles_top + 4.0)
+    kind, well, pattern, devices = ROWS[-1]
+    device_row(kind, well, pattern, devices, max(y, bank_top) + ROW_SPACE)
     lines = spines()
+    guard_ring(lines["vss"])
     for net in PORTS.split():
         box = lines[net]
         label("metal3", net, db.DBox(box.left, box.top - 4, box.right, box.top))
