@@ -16,7 +16,7 @@ KLAYOUT_END := ; status=$$?; rm -rf "$$scratch"; exit $$status
 stimuli := $(STIM)/prbs7_2g5.spice $(STIM)/prbs7_1g25.spice $(STIM)/prbs7_3g2.spice \
 	$(STIM)/prbs7_2g5_overload.spice $(STIM)/prbs7_1g25_overload.spice
 layouts := $(GDS)/tia_core.gds $(GDS)/ota_pair.gds $(GDS)/ctle.gds $(GDS)/la.gds $(GDS)/bias.gds \
-	$(GDS)/offset_amplifier.gds
+	$(GDS)/offset_amplifier.gds $(GDS)/apd_bias.gds
 
 .PHONY: all venv test eye sim layout layout-plots model-runs eye-runs apd-runs model-plots eye-plots apd-plots plots table crossed op-grid dark-margin signoff clean
 
@@ -64,13 +64,13 @@ sim: all
 
 # pictures of the drawn cells for the datasheet
 layout-plots: doc/tia_core_layout.png doc/ota_pair_layout.png doc/ctle_layout.png doc/la_layout.png doc/bias_layout.png \
-	doc/offset_amplifier_layout.png doc/cells_layout.png
+	doc/offset_amplifier_layout.png doc/apd_bias_layout.png doc/cells_layout.png
 
 doc/%_layout.png: $(GDS)/%.gds doc/plot_layout.py
 	$(KLAYOUT) -rd gds=$< -rd png=$@ -r doc/plot_layout.py $(KLAYOUT_END)
 
 # every drawn cell side by side at one scale, in the order of the signal
-CELLS_SHOWN := tia_core ctle la ota_pair offset_amplifier bias
+CELLS_SHOWN := tia_core ctle la ota_pair offset_amplifier bias apd_bias
 doc/cells_layout.png: $(CELLS_SHOWN:%=$(GDS)/%.gds) doc/plot_layout.py
 	$(KLAYOUT) -rd gds="$(CELLS_SHOWN:%=$(GDS)/%.gds)" -rd png=$@ -r doc/plot_layout.py $(KLAYOUT_END)
 

@@ -202,6 +202,71 @@ The design holds the 2.5 Gb/s sensitivity to a target of 19.5 uApp at every corn
 the core alone drawn, with a margin of about 15% that was left for the extraction of the CTLE and
 the LA, which are now drawn. The specification's limit is 80 uApp.
 
+Avalanche assembly
+------------------
+
+The photodiode multiplies its photocurrent near breakdown, so the same electrical sensitivity needs
+about five times less light. The specification's rows are judged in the specification's assembly,
+with the diode's cathode ``vpd`` on ``vdd`` and ``apd`` low. The avalanche assembly fits an
+external boost converter whose output is ``vpd`` and drives ``apd`` high:
+
+.. code-block:: text
+
+      converter output --+-- 200 Ohm --+-- vpd (both diodes' cathodes)
+                         |             |
+                       R1 1 MOhm     47 nF
+                         |             |
+      feedback fb -------+-- apdctl    gnd
+                         |
+                       R2 110 kOhm
+                         |
+                        gnd
+
+      vapd = vfb (1 + R1/R2) + R1 Ictl,  vfb = 0.8 V +-2 %,  8.07 V with Ictl = 0
+
+The converter regulates its feedback node to its reference vfb, with a pole near 2 kHz and a
+ceiling of 15 V. ``apdctl`` sits at vfb and sinks the control current Ictl, so each microampere
+raises vapd by 1 V. With ``apd`` low, or with the supply absent, Ictl is zero and the converter
+stands by at 8.07 V, where the diode's gain is 1.13.
+
+The bench photodiode follows Miller's law, M = 1 / (1 - (V/VBR)^n), with VBR = 12.97 V and
+n = 3.94 fitted to 51 mA/W at 0.5 V, 272 mA/W at 12.3 V (M = 5.3) and 1.03 A/W at 12.8 V
+("Recent Developments in Transceiver SoC Design for Next Generation Optical Networks", section
+"Measured Responsivity"). Its breakdown rises 0.1% per kelvin, an assumption not measured on this
+diode, and its junction is taken as linearly graded, 480 fF at 0.6 V and 223 fF at 12.3 V. The
+replica's dummy on ``pdr`` is a dark diode of half the area beside the main one in both
+assemblies, so it follows the main junction and the converter's ripple reaches both inputs alike.
+
+``apd_bias`` makes Ictl from two weak-inversion PTAT cores. The main core's current, a voltage
+difference over rppd, rises with temperature, and 2.2 of its branches hold the reverse bias at a
+constant share of the breakdown, about 12 nA/K. The trim core's is the same over rsil, whose
+temperature coefficient cancels the PTAT rise, so the trim is flat in temperature: five pins
+``trim[4:0]`` add code x 84 nA (70 nA at ss, 102 nA at ff), 84 mV of vapd a step, less a flat
+0.45 uA. In avalanche mode ``apd`` also switches 257 fF onto the TIA's input and 128 fF onto the
+replica's, the junctions' fall from 0.6 V to 12.3 V.
+
+The trim is a one-point production step at 27 C: with 9.2 uA of primary mean photocurrent (the
+80 uApp input's mean once multiplied), a successive approximation of the five bits picks the code
+whose M is nearest 5.3. Every avalanche bench trims first, on its corner's process, supply and vfb.
+
+.. figure:: apd_gain.png
+
+   M at -40, 27 and 85 C at each corner's process, supply and vfb, at the middle code and after
+   the trim at 27 C, with the gain window of 4.2 to 6.4 shaded (``make apd-plots``, from the
+   ``apd_trim`` run named below).
+
+A current limit senses the cancellation sink's current through a 1/16 copy of the sink and a 1/8
+mirror, compares it with a flat reference for 150 uA of mean diode current, integrates the
+difference on 40 pF and steals Ictl's input, so vapd and M fall under strong light. The loop runs
+through the converter, the diode and the offset loop, and its gain follows the diode's, 25 times
+over its range: ``apd_loop`` holds its phase margin at the highest gain, the diode at M near 6.4 at
+the limit, and prints its settling after a 10% step of light at 100 uA of primary. The limit
+cannot take vapd under the converter's floor: above about 134 uA of primary mean the diode carries
+1.13 times the primary whatever the loop does, so the row at 150 uA of primary stays open (see the
+row table and ``doc/failures.rst``).
+
+AVALANCHE_FIGURES
+
 Curves
 ------
 

@@ -100,9 +100,11 @@ Block runs
 
 The ``sensitivity`` bench is a command, ``python3 -m model.sensitivity``, that signoff runs at each
 corner with the cells tia_core, ctle, ota_pair, offset_amplifier, la, bias and apd_bias (the drawn
-cells extracted). It writes its decks around the corner's ``$SIGNOFF_HEADER`` and
-``$SIGNOFF_NETLIST`` in ``$SIGNOFF_DIR``, and stops with no figure if ngspice fails, a record is
-missing or garbled, or the eye is closed, in either assembly. For each rate setting:
+cells extracted); the ``sensitivity_apd`` bench is the same command with the argument ``apd``, for
+the avalanche assembly, so that the specification's rows never wait on that assembly's runs. Each
+writes its decks around the corner's ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` in
+``$SIGNOFF_DIR``, and stops with no figure if ngspice fails, a record is missing or garbled, or the
+eye is closed. For each rate setting:
 
 * ``bench/frontend_small_signal.spice``: the receiver with the photodiode and the sampler load at
   a mean photocurrent, closed loop. An AC run on the lines ``f_k`` records the photocurrent, the
@@ -153,18 +155,19 @@ avalanche assembly (``bench/apd_chain.spice``: the converter on ``apdctl`` drive
 high, no ripple), with the same runs and records and the light given as primary photocurrent; its
 operating point gives ``M`` as the diode's current over the primary. ``S_ctle`` there holds the
 noise of the converter's divider and output filter on ``vpd`` as well. The LA's run follows at the
-CTLE's common mode. The first pass takes the light of the specification's sensitivity at
-2.5 Gb/s, and the passes go on as in the specification's assembly, each at the mean primary
-photocurrent of the figure before, until two agree within 2%.
+CTLE's common mode. The first pass takes the light of 15.4 uApp over 5.3, the specification's
+assembly's sensitivity at tt divided by the trim's target gain, and the passes go on as in the
+specification's assembly, each at the mean primary photocurrent of the figure before, until two
+agree within 2%.
 
 The command prints ``apd_gain_m`` (``M`` at the last pass), ``apd_sens_uapp`` (``M A_p``, in
-diode current), ``apd_oma_dbm`` (``A_p`` at 51 mA/W) and ``apd_gain_db``, the optical gain over the
-specification's assembly at 2.5 Gb/s, ``10 log10(A / A_p)``; beside them ``apd_trim_code``,
+diode current) and ``apd_oma_dbm`` (``A_p`` at 51 mA/W); the optical gain over the specification's
+assembly is the difference of ``oma_dbm`` and ``apd_oma_dbm`` at the same corner. Beside them it
+prints ``apd_trim_code``,
 ``apd_excess_noise`` (``F(M)``), ``apd_sens_primary_uapp`` (``A_p``), ``apd_shot_noise_mv`` (the
 shot noise's rms at the last CTLE stage over the band), ``apd_sigma_mv``, ``apd_sigma_full_mv`` and
 ``apd_zt_kohm`` (``|Z_tia A_ctle|`` at 158 MHz). The specification's assembly and its noise rows
-still leave shot noise out, so ``apd_gain_db`` sets a figure with its shot noise against one
-without.
+still leave shot noise out, so that gain sets a figure with its shot noise against one without.
 
 At tt (``signoff sim signoff/viello.toml sensitivity --corner tt`` on commit 940e9e9, apd_bias on
 its schematic) the trim picks code 17 (M = 5.195 at 27 C), and the third pass, at 1.89 uA of

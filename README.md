@@ -7,14 +7,17 @@ in IHP SG13G2 with the 1.2 V sg13_lv MOS devices, rsil and rppd resistors and ca
 and runs from 1.08 to 1.32 V over -40 to 85 C.
 
 ```
-          vpd                                                         outp/outn
+          vpd: vdd, or the converter's output in the avalanche assembly     outp/outn
            |                                                              ^
  light -> [photodiode] --pd--> tia (main)  --out--> ctle    --> la -------+--> sampler
-                                tia (replica) --ref--> 3 stages   3 CML    |
+          [dark dummy] --pdr-> tia (replica) --ref--> 3 stages   3 CML    |
                                   ^                                        |
                                   | vcan (sink at the tia input)           |
                                   +------------- offset_loop <-------------+
-                                                 divider, rc, miller ota
+                                  |              divider, rc, miller ota
+                                  v
+          apd_bias (apd, trim[4:0]): ptat control current into apdctl, the converter's
+                                     feedback node; its limit senses a copy of the sink
           bias: constant gm with start-up, one reference current to each block
 ```
 
@@ -23,6 +26,13 @@ low-passed output the positive one. The three source-degenerated CTLE stages ris
 decade and equalize the slow diffusion tail of the photodiode, with a degeneration setting for each
 rate. The offset loop senses the LA output and sinks the mean photocurrent at the TIA input, which
 also removes the offsets of the chain. Light makes `outp - outn` positive.
+
+In the avalanche assembly an external boost converter biases the photodiode near breakdown, and
+`apd_bias` sets the converter's output by the current that it sinks from the converter's feedback
+node: a PTAT current that keeps the diode's gain near 5.3 from -40 to 85 C after a one-point trim
+at 27 C, and a current limit at 150 uA of mean diode current. The specification's rows are judged
+in the specification's assembly, with `vpd` on `vdd` and `apd` low (datasheet, "Avalanche
+assembly").
 
 ## Results
 
@@ -103,7 +113,7 @@ make         # stimuli and the layouts of the drawn cells, into build/
 make test    # tests of the stimulus, measurement and model code, and of the photodiode model
 make eye     # the 2.5 Gb/s eye at tt
 make sim BENCH=NAME CORNER=NAME  # one bench at one corner, for example BENCH=sensitivity CORNER=tt
-make plots   # the datasheet's curves, from their runs at the four corners
+make plots   # the datasheet's curves, from their runs at the four corners (apd-plots: the avalanche gain)
 make table   # the datasheet's table of every row, from the last signoff run of signoff/viello.toml
 make crossed # each block's shortest bench at the crossed corners, outside CI
 make op-grid # the closed loop's operating point over corners, supplies and photocurrents, outside CI
@@ -117,10 +127,10 @@ everything that CI does.
 
 | Folder | Contents |
 |---|---|
-| design | one block a file: the leaves tia_core, ctle, ota_pair, offset_amplifier (with the OTA's tail bias, ota_bias), la and bias, and the parents tia, offset_loop and the top viello |
-| bench | the testbenches, the chain's common fixture (`chain.spice`) and the bench fixtures (photodiode model, sampler load) |
+| design | one block a file: the leaves tia_core, ctle, ota_pair, offset_amplifier (with the OTA's tail bias, ota_bias), la, bias and apd_bias, and the parents tia, offset_loop and the top viello |
+| bench | the testbenches, the chain's common fixtures in both assemblies (`chain.spice`, `apd_chain.spice`) and the bench fixtures (photodiode model with its multiplication and its dark dummy, the avalanche converter, sampler load) |
 | measure | stimulus generator and the measurements that the benches' post scripts run |
-| model | the noise and ISI model and its two command benches, sensitivity and model_check |
+| model | the noise and ISI model and its command benches, sensitivity (with the avalanche assembly's, sensitivity_apd) and model_check, and the avalanche assembly's command benches (`avalanche.py`) |
 | layout | one klayout.db script for each drawn cell: tia_core, ctle, la, ota_pair, offset_amplifier, bias |
 | signoff | the sign-off configurations (the chain and one for each drawn cell), the specification's limits and the open items |
 | crossed | the crossed corners and the configuration that adds them and the dark case's bench, run only by make |
@@ -132,11 +142,12 @@ Each block, its files and what judges it:
 | Block | Schematic | Layout | Benches | Rows |
 |---|---|---|---|---|
 | TIA core: main and replica stages, feedback, sinks | design/tia_core.spice | layout/tia_core.py, signoff/tia_core.toml | tia_bw, tia_step, dark_margin | tia_bandwidth, tia_stability, replica_stability |
-| TIA periphery: replica dummy, reference low-pass, rate inverter, bias mirrors | design/tia.spice | schematic | tia_step | replica_stability |
+| TIA periphery: avalanche-mode input capacitors, reference low-pass, rate inverter, bias mirrors | design/tia.spice | schematic | tia_step, tia_step_apd | replica_stability, tia_apd_stability, replica_apd_stability |
 | CTLE | design/ctle.spice | layout/ctle.py, signoff/ctle.toml | ctle_rise, noise_2g5, noise_1g25, sensitivity | ctle_rise, noise_2g5, noise_1g25, sensitivity_target |
 | LA | design/la.spice | layout/la.py, signoff/la.toml | la_ac, la_loop, eye_2g5, eye_1g25 | la_gain, la_bandwidth, la_replica_stability, the eye rows |
 | Offset loop's input pair | design/ota_pair.spice | layout/ota_pair.py, signoff/ota_pair.toml | ota_pair_offset, offset | pair_offset, offset |
 | Offset amplifier: sense dividers, low-pass, mirror, bias, second stage, filter | design/offset_amplifier.spice | layout/offset_amplifier.py, signoff/offset_amplifier.toml | sense_filter, oc_loop, offset, acquire | sense_corner, oc_loop_stability, oc_loop_stability_ss_cold_hv, offset, acquire_* |
 | Offset loop: the pair and the amplifier wired | design/offset_loop.spice | schematic, with the wire loads between the two | oc_loop | oc_loop_stability |
 | Bias | design/bias.spice | layout/bias.py, signoff/bias.toml | bias_out, bias_startup | bias_current_low, bias_current_high, bias_startup |
+| Avalanche bias: PTAT and trim cores, trim units, enable, current limit | design/apd_bias.spice | schematic, not drawn yet | apd_ictl (outside CI), apd_trim, apd_limit, apd_loop, eye_apd_2g5, noise_apd_2g5, tia_step_apd, sensitivity_apd | apd_gain_low, apd_gain_high, apd_limit, apd_limit_100, apd_loop_stability, eye_apd_2g5_*, noise_apd_2g5, tia_apd_stability, replica_apd_stability, apd_sensitivity |
 | Top, with the wire loads between blocks | design/viello.spice | schematic | eye_2g5, eye_1g25, eye_3g2, overload_2g5, overload_1g25, sensitivity, model_check | function_*, eye_*, overload_*, power_2g5, sensitivity_*, model_agreement |
