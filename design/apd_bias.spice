@@ -71,7 +71,7 @@ xlsen ls vcan vss vss sg13_lv_nmos w=0.5u l=1u $ 1/16 of xms, same length
 xlsw lp apd ls vss sg13_lv_nmos w=1u l=0.13u $ sense off while apd is low
 xllp lp lp vdd vdd sg13_lv_pmos w=8u l=2u
 xllo v1 lp vdd vdd sg13_lv_pmos w=1u l=2u $ 1/8 again, 1/128 of the sink
-xlref v2 vpt vdd vdd sg13_lv_pmos w=1u l=4u m=23 $ reference for 150 uA of mean diode current: 22 units held 136 uA at tt, 24 held 156
+xlref v2 vpt vdd vdd sg13_lv_pmos w=1u l=4u m=22 $ reference for 150 uA of mean diode current: 135 to 150 uA over the corners, 23 units held 161 at ff_cold
 xlr1 v1 vss vss rppd w=2u l=510u $ both near 90 mV at the threshold, which steers the tail 10:1 at rest
 xlr2 v2 vss vss rppd w=2u l=510u
 xlt tail vpt vdd vdd sg13_lv_pmos w=0.5u l=24u $ tail near 5 nA, sets the integrator's rate with xlc

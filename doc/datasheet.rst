@@ -438,19 +438,20 @@ current from an operating point at the full supply (about 30 uA at ss_cold, 50 u
 Layout
 ------
 
-Every block of the chain but the TIA's periphery is drawn, each leaf by its own klayout.db script in
+Every block but the TIA's periphery is drawn, each leaf by its own klayout.db script in
 ``layout/`` from the kit's PCells, and ``make`` builds them into ``build/gds/``. Each cell has its
 own configuration, which runs the kit's DRC, LVS against its schematic, capacitance extraction and
 one or two rows on the cell alone at every corner, with the rest of the chain around it as
 schematics, so that the cell is loaded by its real neighbours. The chain's configuration lists the
-six cells with their layouts, so every chain bench simulates their extracted netlists; the wires
+seven cells with their layouts, so every chain bench simulates their extracted netlists; the wires
 between the cells stay estimated loads in ``design/viello.spice`` and ``design/offset_loop.spice``.
 
 .. figure:: cells_layout.png
 
    The drawn cells at one scale (``make layout-plots``), left to right: tia_core, ctle, la,
-   ota_pair, offset_amplifier, bias. The offset amplifier's 57 pF of MIM capacitors take most of
-   the area.
+   ota_pair, offset_amplifier, bias, apd_bias. The offset amplifier's 57 pF and the avalanche
+   bias's 40 pF of MIM capacitors take most of the area; apd_bias's one row of 124 trim units sets
+   its width, and two mirrored rows would about halve it.
 
 .. list-table::
    :header-rows: 1
@@ -522,8 +523,19 @@ between the cells stay estimated loads in ``design/viello.spice`` and ``design/o
        the whole chain, at least 26.97 and at most 56.68 uA
      - 49.57 to 49.61 uA (tt), 29.96 to 29.99 uA (ss_cold), 51.48 to 51.53 uA (ss_hot), 46.06 to
        46.10 uA (ff_cold)
+   * - apd_bias
+     - 767.4 x 153.4 um
+     - main core ``D B B B B A B B B B D`` (xmn1 as A, xmn2's eight units as B), trim core
+       ``D B B A B B D``; the PMOS mirrors ``D O P Q O D``; the output and offset mirrors and the
+       limit OTA's pairs side by side; the 124 trim, reference and core units in one row of equal
+       1-unit PCells, mirrored about the trim's least unit; the sense resistors ``A B B A``; the
+       40 pF integrator as six tiles of 66.5 um; a substrate ring
+     - apd_ictl_code16: the control current in the avalanche assembly with the whole chain, dark,
+       trim code 16, at the corner's temperature, 3.0 to 7.0 uA
+     - APD_ICTL_FIGURES
 
-The figures come from ``signoff run`` on each cell's configuration in the CI run on commit 274499f.
+The figures come from ``signoff run`` on each cell's configuration in the CI run on commit 274499f,
+apd_bias's from the CI run named under "Avalanche assembly".
 
 The extracted wiring on the nets that face a neighbouring cell, from the same run's netlists:
 
@@ -533,7 +545,10 @@ The extracted wiring on the nets that face a neighbouring cell, from the same ru
 - ota_pair: inp 25.2 fF, inn 25.8 fF, d1 14.3 fF, d2 14.3 fF, tail 14.9 fF;
 - offset_amplifier: senp and senn 1.1 fF each, inp 48.0 fF, inn 41.2 fF, d1 109 fF, d2 125 fF
   and vcan 394 fF, the last three mostly their capacitors' plates and tile joints;
-- bias: iref_tia 16.7 fF, iref_ctle 17.3 fF, iref_ota 17.4 fF, iref_la 17.2 fF.
+- bias: iref_tia 16.7 fF, iref_ctle 17.3 fF, iref_ota 17.4 fF, iref_la 17.2 fF;
+- apd_bias (``signoff run signoff/apd_bias.toml`` on its branch before it joined the chain): apdctl
+  19.9 fF, vcan 15.4 fF, apd 88 fF (31.9 fF of it to its own inverse), trim0 to trim4 15.0 to
+  15.2 fF each, mostly between neighbouring Metal3 spines.
 
 
 In tia_core the extracted wiring adds 8.4 fF to the TIA input and 56 fF to its output, most of the

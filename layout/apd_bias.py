@@ -39,7 +39,7 @@ PAIR = ("pmos", "tail", "D A B D", {"A": ("4u", "4u", 1, "v1", "na", "tail"), "B
 # R = xlref, one unit each
 UNITS = ("pmos", "vdd", """D
 P Q R 4 P Q 3 R P Q S 4 P Q R 2 P Q 4 R P Q 3 P Q R 4 P Q 1 R S P Q 4 R P Q 3 P Q R 4 P Q 2 R P Q 4 S P Q R 3 P Q 4 R P Q
-S 0 R
+S 0
 Q P R 4 Q P 3 R Q P S 4 Q P R 2 Q P 4 R Q P 3 Q P R 4 Q P S R 1 Q P 4 R Q P 3 Q P R 4 Q P 2 R Q P 4 S Q P R 3 Q P 4 R Q P
 D""", {
     "P": ("1u", "4u", 1, "vpt", "x1t", "vdd"), "Q": ("1u", "4u", 1, "vpt", "vpt", "vdd"),
