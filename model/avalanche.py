@@ -178,13 +178,15 @@ wrdata settle.txt idiode
 
 
 def cmd_loop(folder):
-    """The phase margin at the highest gain: the top code, so that the limit holds the diode at M near 6.4 with
-    150 uA / 6.4 of primary; the settling at the lowest gain in action: the trimmed code, 100 uA of primary stepped
+    """The phase margin at the highest gain: the top code, so that the limit holds the diode, with its own held
+    current over 6.4 of primary, at M near 6.4; the settling at the lowest gain in action: the trimmed code, 100 uA of primary stepped
     by 10 %."""
     code, _ = trim(folder)
     top = (1 << BITS) - 1
     high = folder / "high_gain"
-    primary = LIMIT_PRIMARY / HIGH_GAIN_M
+    # the limit's own current at this corner first, so that the primary puts M at 6.4 there
+    held = operating_points(high, "limit_point", top, LIMIT_PRIMARY / HIGH_GAIN_M)[0]["idiode_ua"] * 1e-6
+    primary = held / HIGH_GAIN_M
     path = body(high, "loop", LOOP_CONTROL.format(figures=OP_FIGURES.format(tag=""), record="loop.txt"),
                 fixture="apd_assembly.spice")
     path.write_text(path.read_text().replace(".control\n", LOOP_BREAK + ".control\n", 1))
