@@ -131,7 +131,7 @@ everything that CI does.
 | bench | the testbenches, the chain's common fixtures in both assemblies (`chain.spice`, `apd_chain.spice`) and the bench fixtures (photodiode model with its multiplication and its dark dummy, the avalanche converter, sampler load) |
 | measure | stimulus generator and the measurements that the benches' post scripts run |
 | model | the noise and ISI model and its command benches, sensitivity (with the avalanche assembly's, sensitivity_apd) and model_check, and the avalanche assembly's command benches (`avalanche.py`) |
-| layout | one klayout.db script for each drawn cell: tia_core, ctle, la, ota_pair, offset_amplifier, bias |
+| layout | one klayout.db script for each drawn cell: tia_core, ctle, la, ota_pair, offset_amplifier, bias, apd_bias |
 | signoff | the sign-off configurations (the chain and one for each drawn cell), the specification's limits and the open items |
 | crossed | the crossed corners and the configuration that adds them and the dark case's bench, run only by make |
 | tests | tests of the measurement and model code, their cases and the planted faults |
@@ -149,5 +149,5 @@ Each block, its files and what judges it:
 | Offset amplifier: sense dividers, low-pass, mirror, bias, second stage, filter | design/offset_amplifier.spice | layout/offset_amplifier.py, signoff/offset_amplifier.toml | sense_filter, oc_loop, offset, acquire | sense_corner, oc_loop_stability, oc_loop_stability_ss_cold_hv, offset, acquire_* |
 | Offset loop: the pair and the amplifier wired | design/offset_loop.spice | schematic, with the wire loads between the two | oc_loop | oc_loop_stability |
 | Bias | design/bias.spice | layout/bias.py, signoff/bias.toml | bias_out, bias_startup | bias_current_low, bias_current_high, bias_startup |
-| Avalanche bias: PTAT and trim cores, trim units, enable, current limit | design/apd_bias.spice | schematic, not drawn yet | apd_ictl (outside CI), apd_trim, apd_limit, apd_loop, eye_apd_2g5, noise_apd_2g5, tia_step_apd, sensitivity_apd | apd_gain_low, apd_gain_high, apd_limit, apd_limit_100, apd_loop_stability, eye_apd_2g5_*, noise_apd_2g5, tia_apd_stability, replica_apd_stability, apd_sensitivity |
+| Avalanche bias: PTAT and trim cores, trim units, enable, current limit | design/apd_bias.spice | layout/apd_bias.py, signoff/apd_bias.toml | apd_ictl_cell, apd_trim, apd_limit, apd_loop, eye_apd_2g5, noise_apd_2g5, tia_step_apd, sensitivity_apd | apd_ictl_code16, apd_gain_low, apd_gain_high, apd_limit, apd_limit_100, apd_loop_stability, eye_apd_2g5_*, noise_apd_2g5, tia_apd_stability, replica_apd_stability, apd_sensitivity |
 | Top, with the wire loads between blocks | design/viello.spice | schematic | eye_2g5, eye_1g25, eye_3g2, overload_2g5, overload_1g25, sensitivity, model_check | function_*, eye_*, overload_*, power_2g5, sensitivity_*, model_agreement |
