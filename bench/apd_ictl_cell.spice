@@ -1,4 +1,4 @@
-apd_ictl_cell: the avalanche bias in the avalanche assembly with the whole chain, trim code 16, in the dark: the control current into the converter's feedback node at the corner's temperature
+apd_ictl_cell: the avalanche bias in the avalanche assembly with the whole chain, trim code 16, in the dark: the control current into the converter's feedback node at the corner's temperature, then with apd low and with the supply absent
 * the configuration lists apd_bias alone, so the other leaves come in as schematics
 .include bench/apd_chain.spice
 .include design/tia_core.spice
@@ -39,5 +39,14 @@ let vpd_v = v(vpd)
 echo "vpd_v = $&vpd_v"
 let idiode_ua = i(v.xpd.vsense) * 1e6
 echo "idiode_ua = $&idiode_ua"
+* off: apd low, then the supply absent with the converter still holding apdctl at vfb
+alter @eapd[gain]=0
+op
+let ictl_off_na = i(vsense) * 1e9
+echo "ictl_off_na = $&ictl_off_na"
+alter vdd dc=0
+op
+let ictl_unpowered_na = i(vsense) * 1e9
+echo "ictl_unpowered_na = $&ictl_unpowered_na"
 .endc
 .end
