@@ -79,10 +79,10 @@ xla na v1 tail tail sg13_lv_pmos w=4u l=4u $ weak inversion, wells on the tail
 xlb nb v2 tail tail sg13_lv_pmos w=4u l=4u
 xlna na na vss vss sg13_lv_nmos w=1u l=4u $ symmetric ota, output from near vss to near vdd
 xlnb nb nb vss vss sg13_lv_nmos w=1u l=4u
-xlno vx na vss vss sg13_lv_nmos w=1u l=4u
+xlno vx na vss vss sg13_lv_nmos w=0.33u l=4u $ output a third of the pair's current: 1 um crossed at 1.7 kHz with 43 deg at ff_cold
 xlnc pc nb vss vss sg13_lv_nmos w=1u l=4u
 xlpc pc pc vdd vdd sg13_lv_pmos w=1u l=4u
-xlpo vx pc vdd vdd sg13_lv_pmos w=1u l=4u
+xlpo vx pc vdd vdd sg13_lv_pmos w=0.33u l=4u
 xlc1 vx vss cap_cmim w=66.54u l=66.54u $ integrator, 40 pF in six tiles: near 1 kHz crossing at 430 uA/V by hand
 xlc2 vx vss cap_cmim w=66.54u l=66.54u
 xlc3 vx vss cap_cmim w=66.54u l=66.54u

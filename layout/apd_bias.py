@@ -22,7 +22,7 @@ OUTPUT = ("nmos", "vss", "D S T O U D xoen xeo xts0 xts1 xts2 xts3 xts4 xlsen xl
     "xlsen": ("0.5u", "1u", 1, "vcan", "ls", "vss"), "xlsw": ("1u", "0.13u", 1, "apd", "lp", "ls"),
     "xlvx": ("0.5u", "0.13u", 1, "apdb", "vx", "vss"), "xlst": ("1u", "2u", 1, "vx", "d", "sst"),
     "N": ("1u", "4u", 1, "na", "na", "vss"), "M": ("1u", "4u", 1, "nb", "nb", "vss"),
-    "xlno": ("1u", "4u", 1, "na", "vx", "vss"), "xlnc": ("1u", "4u", 1, "nb", "pc", "vss")})
+    "xlno": ("0.33u", "4u", 1, "na", "vx", "vss"), "xlnc": ("1u", "4u", 1, "nb", "pc", "vss")})
 # O = one of the two units of xmo either side of the main core's pair P Q = xmp1 xmp2; C E = xlpc xlpo
 MIRRORS = ("pmos", "vdd", "D O P Q O D xsm1 xst1 xlt xllp xllo D C E D xinvp xem1 xet1", {
     "O": ("4.4u", "4u", 1, "vpm", "d", "vdd"), "P": ("4u", "4u", 1, "vpm", "x1m", "vdd"),
@@ -30,7 +30,7 @@ MIRRORS = ("pmos", "vdd", "D O P Q O D xsm1 xst1 xlt xllp xllo D C E D xinvp xem
     "xsm1": ("0.5u", "10u", 1, "apdb", "xsm", "vdd"), "xst1": ("0.5u", "10u", 1, "apdb", "xst", "vdd"),
     "xlt": ("0.5u", "24u", 1, "vpt", "tail", "vdd"), "xllp": ("8u", "2u", 1, "lp", "lp", "vdd"),
     "xllo": ("1u", "2u", 1, "lp", "v1", "vdd"),
-    "C": ("1u", "4u", 1, "pc", "pc", "vdd"), "E": ("1u", "4u", 1, "pc", "vx", "vdd"),
+    "C": ("1u", "4u", 1, "pc", "pc", "vdd"), "E": ("0.33u", "4u", 1, "pc", "vx", "vdd"),
     "xinvp": ("1u", "0.13u", 1, "apd", "apdb", "vdd"), "xem1": ("1u", "0.13u", 1, "apd", "vpm", "vdd"),
     "xet1": ("1u", "0.13u", 1, "apd", "vpt", "vdd")})
 # the limit ota's input pair xla xlb in a well of its own on the tail
