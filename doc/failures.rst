@@ -434,6 +434,12 @@ Trim too narrow for the process spread
    corner (the first try, 0.58 uA, found code 30 at ss and 8 at ff). A step is 84 mV at vapd, so the
    trim leaves up to +-42 mV, inside the gain window of +123 / -195 mV.
 
+Limit loop with 43 deg of margin at ff_cold
+   With the limit's OTA driving its 40 pF integrator one to one, ``apd_loop`` crossed at 516 Hz with
+   75 deg at tt but at 1.71 kHz with 43 deg at ff_cold, where the diode sat at M = 6.9 at the limit
+   and the OTA's tail, from the trim core, is larger; the converter's 2 kHz pole is then inside the
+   crossing. The OTA's output mirrors now give a third of the pair's current.
+
 Limit out of reach at 150 uA of primary mean
    With 150 uA of primary mean, ``apd_limit`` gave 169.8 uA of diode current at tt: the loop had
    taken the control current to 0.16 uA, and vapd to 8.19 V, the converter's floor, where M is

@@ -37,6 +37,7 @@ LIMIT_PRIMARY = 150e-6
 # has nothing left to take, so its lowest gain in action, and a case that it can hold, is at 100 uA
 REACH_PRIMARY = 100e-6
 HIGH_GAIN_M = 6.4
+LOW_PRIMARY = 5e-6            # light that the limit leaves alone up to M = 27
 STEP = 0.1                    # the settling case's step of primary mean, a share of REACH_PRIMARY
 BAND = 0.02                   # settled: the diode current within 2 % of its final value
 SETTLE_END = 60e-3            # the settling record's length, s
@@ -184,9 +185,13 @@ def cmd_loop(folder):
     code, _ = trim(folder)
     top = (1 << BITS) - 1
     high = folder / "high_gain"
-    # the limit's own current at this corner first, so that the primary puts M at 6.4 there
-    held = operating_points(high, "limit_point", top, LIMIT_PRIMARY / HIGH_GAIN_M)[0]["idiode_ua"] * 1e-6
-    primary = held / HIGH_GAIN_M
+    # the top code's own gain under the limit, and the limit's current, at this corner first; then the primary
+    # that holds the diode at the limit with M at 6.4, or 3 % under the top code's gain where that is lower
+    # (ss_hot: 5.9), so that the limit acts
+    top_gain = operating_points(high, "top_gain", top, LOW_PRIMARY)[0]["m"]
+    held = operating_points(high, "limit_point", top, LIMIT_PRIMARY / 3)[0]["idiode_ua"] * 1e-6
+    m_high = min(HIGH_GAIN_M, 0.97 * top_gain)
+    primary = held / m_high
     path = body(high, "loop", LOOP_CONTROL.format(figures=OP_FIGURES.format(tag=""), record="loop.txt"),
                 fixture="apd_assembly.spice")
     path.write_text(path.read_text().replace(".control\n", LOOP_BREAK + ".control\n", 1))
