@@ -26,8 +26,9 @@ rtrim2 trim2_drive trim2 1k
 rtrim3 trim3_drive trim3 1k
 rtrim4 trim4_drive trim4 1k
 
-xpd light pd vpd photodiode
-xpdr pdr vpd dark_photodiode
+* the junctions at the trimmed bias, near 12.3 V
+xpd light pd vpd photodiode vr=12.3
+xpdr pdr vpd dark_photodiode vr=12.3
 xload vdds 0 outp outn sampler_load
 
 * a start for the operating point near the balanced loop and the trimmed bias

@@ -11,9 +11,12 @@
 .param pd_phi = 0.7 pd_grade = {1/3} pd_cj0 = {480f * (1 + 0.6 / 0.7) ** (1 / 3)}
 .func pd_mult(v) {1 / (pd_mfloor * (1 + ln(1 + exp((1 - pow(max(v, 0) / (pd_vbr * (1 + pd_tcbr * (temper - 27))), pd_n)
 + - pd_mfloor) / pd_mfloor))))}
-.func pd_charge(v, area) {area * pd_cj0 * pd_phi / (1 - pd_grade) * ((1 + max(v, -pd_phi / 2) / pd_phi) ** (1 - pd_grade) - 1)}
+.func pd_cap(vr, area) {area * pd_cj0 / (1 + vr / pd_phi) ** pd_grade}
+* the junction is linear within a run, at the capacitance of the assembly's reverse bias vr: the bias moves by
+* under 0.3 V in a specification's run and by under 1.5 V over temperature in the avalanche assembly, 3 % of
+* the capacitance there; a charge-based law held tia_step at ff_cold, 1.25 Gb/s, past 30 minutes
 
-.subckt photodiode light anode cathode
+.subckt photodiode light anode cathode vr=0.6
 
 * optical power into the ladder, 1 mA per mW
 gin 0 n0 light 0 1m
@@ -44,11 +47,11 @@ bph cathode sense i = {51u} * v(n0) * pd_mult(v(cathode, anode))
 vsense sense anode 0
 
 * junction
-cj cathode anode q = {pd_charge(v(cathode, anode), 1)}
+cj cathode anode {pd_cap(vr, 1)}
 
 .ends
 
 * the replica's input dummy: a dark photodiode of half the area beside the main one, with the same junction
-.subckt dark_photodiode anode cathode
-cj cathode anode q = {pd_charge(v(cathode, anode), 0.5)}
+.subckt dark_photodiode anode cathode vr=0.6
+cj cathode anode {pd_cap(vr, 0.5)}
 .ends
