@@ -74,7 +74,7 @@ xllo v1 lp vdd vdd sg13_lv_pmos w=1u l=2u $ 1/8 again, 1/128 of the sink
 xlref v2 vpt vdd vdd sg13_lv_pmos w=1u l=4u m=22 $ reference for 150 uA of mean diode current: 135 to 150 uA over the corners, 23 units held 161 at ff_cold
 xlr1 v1 vss vss rppd w=2u l=510u $ both near 90 mV at the threshold, which steers the tail 10:1 at rest
 xlr2 v2 vss vss rppd w=2u l=510u
-xlt tail vpt vdd vdd sg13_lv_pmos w=0.5u l=24u $ tail near 5 nA, sets the integrator's rate with xlc
+xlt tail vpt vdd vdd sg13_lv_pmos w=0.25u l=24u $ tail of a few nA, sets the integrator's rate with xlc: 0.5 um crossed at 1.09 kHz with 58 deg at ff_cold
 xla na v1 tail tail sg13_lv_pmos w=4u l=4u $ weak inversion, wells on the tail
 xlb nb v2 tail tail sg13_lv_pmos w=4u l=4u
 xlna na na vss vss sg13_lv_nmos w=1u l=4u $ symmetric ota, output from near vss to near vdd

@@ -28,7 +28,7 @@ MIRRORS = ("pmos", "vdd", "D O P Q O D xsm1 xst1 xlt xllp xllo D C E D xinvp xem
     "O": ("4.4u", "4u", 1, "vpm", "d", "vdd"), "P": ("4u", "4u", 1, "vpm", "x1m", "vdd"),
     "Q": ("4u", "4u", 1, "vpm", "vpm", "vdd"),
     "xsm1": ("0.5u", "10u", 1, "apdb", "xsm", "vdd"), "xst1": ("0.5u", "10u", 1, "apdb", "xst", "vdd"),
-    "xlt": ("0.5u", "24u", 1, "vpt", "tail", "vdd"), "xllp": ("8u", "2u", 1, "lp", "lp", "vdd"),
+    "xlt": ("0.25u", "24u", 1, "vpt", "tail", "vdd"), "xllp": ("8u", "2u", 1, "lp", "lp", "vdd"),
     "xllo": ("1u", "2u", 1, "lp", "v1", "vdd"),
     "C": ("1u", "4u", 1, "pc", "pc", "vdd"), "E": ("0.33u", "4u", 1, "pc", "vx", "vdd"),
     "xinvp": ("1u", "0.13u", 1, "apd", "apdb", "vdd"), "xem1": ("1u", "0.13u", 1, "apd", "vpm", "vdd"),
