@@ -233,7 +233,8 @@ The bench photodiode follows Miller's law, M = 1 / (1 - (V/VBR)^n), with VBR = 1
 n = 3.94 fitted to 51 mA/W at 0.5 V, 272 mA/W at 12.3 V (M = 5.3) and 1.03 A/W at 12.8 V
 ("Recent Developments in Transceiver SoC Design for Next Generation Optical Networks", section
 "Measured Responsivity"). Its breakdown rises 0.1% per kelvin, an assumption not measured on this
-diode, and its junction is taken as linearly graded, 480 fF at 0.6 V and 223 fF at 12.3 V. The
+diode, and its junction is taken as linearly graded, 480 fF at 0.6 V and 223 fF at 12.3 V, each
+assembly's junction linear at its own bias. The
 replica's dummy on ``pdr`` is a dark diode of half the area beside the main one in both
 assemblies, so it follows the main junction and the converter's ripple reaches both inputs alike.
 
@@ -259,8 +260,10 @@ A current limit senses the cancellation sink's current through a 1/16 copy of th
 mirror, compares it with a flat reference for 150 uA of mean diode current, integrates the
 difference on 40 pF and steals Ictl's input, so vapd and M fall under strong light. The loop runs
 through the converter, the diode and the offset loop, and its gain follows the diode's, 25 times
-over its range: ``apd_loop`` holds its phase margin at the highest gain, the diode at M near 6.4 at
-the limit, and prints its settling after a 10% step of light at 100 uA of primary. The limit
+over its range: ``apd_loop`` holds its phase margin at the highest gain, the top trim code with the
+diode held at the limit at M = 6.4 (or 3% under the top code's own gain, where that is lower), and
+prints its settling after a 10% step of light at 100 uA of primary, the lowest gain at which the
+limit acts. The limit
 cannot take vapd under the converter's floor: above about 134 uA of primary mean the diode carries
 1.13 times the primary whatever the loop does, so the row at 150 uA of primary stays open (see the
 row table and ``doc/failures.rst``).

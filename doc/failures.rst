@@ -438,7 +438,8 @@ Limit loop with 43 deg of margin at ff_cold
    With the limit's OTA driving its 40 pF integrator one to one, ``apd_loop`` crossed at 516 Hz with
    75 deg at tt but at 1.71 kHz with 43 deg at ff_cold, where the diode sat at M = 6.9 at the limit
    and the OTA's tail, from the trim core, is larger; the converter's 2 kHz pole is then inside the
-   crossing. The OTA's output mirrors now give a third of the pair's current.
+   crossing. With the OTA's output mirrors at a third of the pair's current it crossed at 1.09 kHz
+   with 57.7 deg; the OTA's tail is now halved as well.
 
 Limit out of reach at 150 uA of primary mean
    With 150 uA of primary mean, ``apd_limit`` gave 169.8 uA of diode current at tt: the loop had
