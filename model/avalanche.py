@@ -38,6 +38,8 @@ LIMIT_PRIMARY = 150e-6
 REACH_PRIMARY = 100e-6
 HIGH_GAIN_M = 6.4
 LOW_PRIMARY = 5e-6            # light that the limit leaves alone up to M = 27
+ENGAGE_TRIES = 6
+ENGAGED = 0.98                # the limit is in action once the diode carries this share of its held current
 STEP = 0.1                    # the settling case's step of primary mean, a share of REACH_PRIMARY
 BAND = 0.02                   # settled: the diode current within 2 % of its final value
 SETTLE_END = 60e-3            # the settling record's length, s
@@ -179,27 +181,32 @@ wrdata settle.txt idiode
 
 
 def cmd_loop(folder):
-    """The phase margin at the highest gain: the top code, so that the limit holds the diode, with its own held
-    current over 6.4 of primary, at M near 6.4; the settling at the lowest gain in action: the trimmed code, 100 uA of primary stepped
-    by 10 %."""
+    """The phase margin at the highest gain: the top code, with the diode held at the limit at M = 6.4, or as
+    near as the top code reaches; the settling at the lowest gain in action: the trimmed code, 100 uA of primary
+    stepped by 10 %."""
     code, _ = trim(folder)
     top = (1 << BITS) - 1
     high = folder / "high_gain"
     # the top code's own gain under the limit, and the limit's current, at this corner first; then the primary
-    # that holds the diode at the limit with M at 6.4, or 3 % under the top code's gain where that is lower
-    # (ss_hot: 5.9), so that the limit acts
+    # that holds the diode at the limit with M at 6.4, or at the top code's gain where that is lower (ss_hot),
+    # raised 5 % at a time until the limit holds the diode, so that the loop is in action
     top_gain = operating_points(high, "top_gain", top, LOW_PRIMARY)[0]["m"]
     held = operating_points(high, "limit_point", top, LIMIT_PRIMARY / 3)[0]["idiode_ua"] * 1e-6
-    m_high = min(HIGH_GAIN_M, 0.97 * top_gain)
-    primary = held / m_high
+    primary = held / min(HIGH_GAIN_M, top_gain)
     path = body(high, "loop", LOOP_CONTROL.format(figures=OP_FIGURES.format(tag=""), record="loop.txt"),
                 fixture="apd_assembly.spice")
     path.write_text(path.read_text().replace(".control\n", LOOP_BREAK + ".control\n", 1))
-    text = spice.deck(f"limit loop at trim {top}, {primary * 1e6:.3f} uA primary", path,
-                      params=[("trim", top), ("imean", primary), ("rate", 1), ("ripple", 0)],
-                      csparams=[("imean", primary)])
-    log = spice.run(high, "loop", text, expect=["loop.txt"])
-    point = runlog.figures(log, ["m", "vapd", "idiode_ua"])
+    for _ in range(ENGAGE_TRIES):
+        text = spice.deck(f"limit loop at trim {top}, {primary * 1e6:.3f} uA primary", path,
+                          params=[("trim", top), ("imean", primary), ("rate", 1), ("ripple", 0)],
+                          csparams=[("imean", primary)])
+        log = spice.run(high, "loop", text, expect=["loop.txt"])
+        point = runlog.figures(log, ["m", "vapd", "idiode_ua"])
+        if point["idiode_ua"] * 1e-6 >= ENGAGED * held:
+            break
+        primary *= 1.05
+    else:
+        raise RecordError(f"the limit did not hold the diode at {held * 1e6:.1f} uA after {ENGAGE_TRIES} primaries")
     data = read(high / "loop.txt", ["frequency", "loop_re", "loop_im"])
     ugf, pm = margin(data[:, 0], data[:, 1] + 1j * data[:, 2])
 
@@ -222,6 +229,7 @@ def cmd_loop(folder):
     if settle is None:
         raise RecordError("the diode current leaves its band at the record's end")
     lines = [f"trim_code = {code}", f"m_high_gain = {point['m']:.4f}", f"idiode_high_gain_ua = {point['idiode_ua']:.3f}",
+             f"primary_high_gain_ua = {primary * 1e6:.3f}", f"held_ua = {held * 1e6:.3f}",
              f"pm_deg = {pm:.2f}", f"settle_ms = {settle * 1e3:.4f}", f"idiode_settled_ua = {final * 1e6:.3f}"]
     if ugf is not None:
         lines.insert(3, f"ugf_hz = {ugf:.4g}")
