@@ -441,6 +441,16 @@ Limit loop with 43 deg of margin at ff_cold
    crossing. With the OTA's output mirrors at a third of the pair's current it crossed at 1.09 kHz
    with 57.7 deg; the OTA's tail is now halved as well.
 
+Charge-based junction held tia_step past 30 minutes
+   The photodiode's junction was first a charge-based capacitor following its graded law. With it,
+   ``tia_step`` at ff_cold in the 1.25 Gb/s setting had not finished after 30 minutes (5.5 minutes
+   before), while the same deck with linear junctions took 5.5 minutes and one with the charge-based
+   junction but without the TIA's avalanche-mode capacitors 8.4 minutes (scratch copies of the
+   bench's deck). The junction is now linear within a run at its assembly's reverse bias, from the
+   same law: 480 fF at 0.6 V in the specification's assembly, 223 fF at 12.3 V in the avalanche one,
+   where the bias moves by under 1.5 V (3% of the capacitance) over temperature. ``tia_step`` at
+   ff_cold then gave 6.03% and 6.98% (``signoff sim``).
+
 Limit out of reach at 150 uA of primary mean
    With 150 uA of primary mean, ``apd_limit`` gave 169.8 uA of diode current at tt: the loop had
    taken the control current to 0.16 uA, and vapd to 8.19 V, the converter's floor, where M is
