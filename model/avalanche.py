@@ -38,8 +38,8 @@ LIMIT_PRIMARY = 150e-6
 REACH_PRIMARY = 100e-6
 HIGH_GAIN_M = 6.4
 LOW_PRIMARY = 5e-6            # light that the limit leaves alone up to M = 27
-ENGAGE_TRIES = 6
-ENGAGED = 0.98                # the limit is in action once the diode carries this share of its held current
+ENGAGE_TRIES = 10
+ENGAGED = 0.97                # the limit is in action once it has taken 3 % off the top code's control current
 STEP = 0.1                    # the settling case's step of primary mean, a share of REACH_PRIMARY
 BAND = 0.02                   # settled: the diode current within 2 % of its final value
 SETTLE_END = 60e-3            # the settling record's length, s
@@ -189,10 +189,10 @@ def cmd_loop(folder):
     high = folder / "high_gain"
     # the top code's own gain under the limit, and the limit's current, at this corner first; then the primary
     # that holds the diode at the limit with M at 6.4, or at the top code's gain where that is lower (ss_hot),
-    # raised 5 % at a time until the limit holds the diode, so that the loop is in action
-    top_gain = operating_points(high, "top_gain", top, LOW_PRIMARY)[0]["m"]
+    # raised 5 % at a time until the limit has taken some of the control current, so that the loop is in action
+    free = operating_points(high, "top_gain", top, LOW_PRIMARY)[0]
     held = operating_points(high, "limit_point", top, LIMIT_PRIMARY / 3)[0]["idiode_ua"] * 1e-6
-    primary = held / min(HIGH_GAIN_M, top_gain)
+    primary = held / min(HIGH_GAIN_M, free["m"])
     path = body(high, "loop", LOOP_CONTROL.format(figures=OP_FIGURES.format(tag=""), record="loop.txt"),
                 fixture="apd_assembly.spice")
     path.write_text(path.read_text().replace(".control\n", LOOP_BREAK + ".control\n", 1))
@@ -201,12 +201,12 @@ def cmd_loop(folder):
                           params=[("trim", top), ("imean", primary), ("rate", 1), ("ripple", 0)],
                           csparams=[("imean", primary)])
         log = spice.run(high, "loop", text, expect=["loop.txt"])
-        point = runlog.figures(log, ["m", "vapd", "idiode_ua"])
-        if point["idiode_ua"] * 1e-6 >= ENGAGED * held:
+        point = runlog.figures(log, ["m", "vapd", "idiode_ua", "ictl_ua"])
+        if point["ictl_ua"] <= ENGAGED * free["ictl_ua"]:
             break
         primary *= 1.05
     else:
-        raise RecordError(f"the limit did not hold the diode at {held * 1e6:.1f} uA after {ENGAGE_TRIES} primaries")
+        raise RecordError(f"the limit took nothing off the control current after {ENGAGE_TRIES} primaries")
     data = read(high / "loop.txt", ["frequency", "loop_re", "loop_im"])
     ugf, pm = margin(data[:, 0], data[:, 1] + 1j * data[:, 2])
 
