@@ -36,10 +36,11 @@ assembly").
 
 ## Results
 
-Every block of the chain but the TIA's periphery is drawn: tia_core (the TIA, its half-scale
-replica and the cancellation sink), ctle, la, ota_pair (the offset loop's input pair),
-offset_amplifier (the rest of the offset loop) and bias are layouts in `layout/`, each signed off by
-its own configuration with zero DRC errors, an LVS match, capacitance extraction and its own rows.
+Every block but the TIA's periphery is drawn: tia_core (the TIA, its half-scale replica and the
+cancellation sink), ctle, la, ota_pair (the offset loop's input pair), offset_amplifier (the rest of
+the offset loop), bias and apd_bias (the avalanche mode's control current) are layouts in
+`layout/`, each signed off by its own configuration with zero DRC errors, an LVS match, capacitance
+extraction and its own rows.
 Every chain bench simulates their extracted netlists; the TIA's periphery (`design/tia.spice`) and
 the wires between the cells are schematics with estimated loads. The model rows come from the noise
 and ISI model in `model/` (`doc/model.rst`), whose parameters are the AC and `.noise` runs that its
