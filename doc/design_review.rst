@@ -147,7 +147,7 @@ control current's own process spread.
      - Slope 11.3 nA/K within 8%, and an additive trim flat in temperature, 5 bits over +-0.5 uA.
      - rows ``apd_gain_low`` and ``apd_gain_high`` (bench ``apd_trim``: the trim search at 27 C,
        then M at -40, 27 and 85 C on every corner's process, supply and vfb), and the planted fault
-       ``apd_core_on_rsil``
+       ``apd_mirror_on_trim_line``
    * - 15
      - With the converter fitted and the mode off, the diode sits at 7.5 V with 190 to 260 fF, the
        TIA overshoots 12 to 16% at ff_cold, and the replica's MIM dummy would hold 7.5 V. Every bench
