@@ -92,8 +92,10 @@ project and expects a named row to fail: the offset loop's OTA inputs swapped
 (oc_loop_stability), the first CTLE stage's degeneration capacitor tied to ground
 (sensitivity_target), the LA replica amplifier's pole capacitor drawn a tenth of its size
 (la_replica_stability), and the TIA core's input exit drawn beside its output without its vss shield
-(tia_bandwidth, caught at ss_hot alone, where it gives 1.078 GHz). The CTLE and LA slips are made in
-the schematic and the layout script alike, and their cells are rebuilt before the rows are rerun.
+(tia_bandwidth, caught at ss_hot alone, where it gives 1.078 GHz), and the avalanche bias's output
+mirror on the trim core's line in place of the PTAT core's (apd_gain_low). The CTLE, LA and avalanche
+bias slips are made in the schematic and the layout script alike, and their cells are rebuilt before
+the rows are rerun.
 
 The datasheet is `doc/datasheet.rst`. The design review of the plan is `doc/design_review.rst`,
 and the failures met while designing are in `doc/failures.rst`.
