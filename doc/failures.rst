@@ -439,7 +439,18 @@ Limit loop with 43 deg of margin at ff_cold
    75 deg at tt but at 1.71 kHz with 43 deg at ff_cold, where the diode sat at M = 6.9 at the limit
    and the OTA's tail, from the trim core, is larger; the converter's 2 kHz pole is then inside the
    crossing. With the OTA's output mirrors at a third of the pair's current it crossed at 1.09 kHz
-   with 57.7 deg; the OTA's tail is now halved as well.
+   with 57.7 deg; with the OTA's tail halved as well, at 781 Hz with 65.9 deg (``signoff sim`` of
+   ``apd_loop`` at ff_cold).
+
+Limit loop read where the limit did not act
+   The bench first set the highest-gain case with the top trim code and 150 uA / 6.4 of primary. At
+   ss_hot the top code reaches only M = 5.9, so the limit never acted, the loop did not regulate and
+   the bench read -180 deg. A second try took the primary from the limit's current at 50 uA of
+   primary (116.5 uA) and raised it until the diode carried 98% of that, which it never did: the
+   limit is soft at ss_hot, holding 133 uA at 100 uA of primary but already taking control current at
+   108 uA. The bench now raises the primary 5% at a time from the limit's current over the highest
+   gain that the top code reaches, until the limit has taken 3% of the control current, and reads the
+   margin there: 98 deg at 7.6 Hz at ss_hot.
 
 Charge-based junction held tia_step past 30 minutes
    The photodiode's junction was first a charge-based capacitor following its graded law. With it,
