@@ -5,11 +5,12 @@
 * at 12.8 V; breakdown rising 0.1 %/K, an assumption not measured on this diode
 .param pd_vbr = 12.97 pd_n = 3.94 pd_tcbr = 1e-3
 * 1 - (v/vbr)^n held above mfloor by a softplus, so that the current stays finite past breakdown (m at most 100)
-* and the solver never meets the pole
+* and the solver never meets the pole; v/vbr held under 1.5, where m is at its ceiling, so that the solver's
+* trial points far outside do not overflow the power (an op at ss_cold met 5e81)
 .param pd_mfloor = 0.01
 * junction: linearly graded (grading exponent 1/3, built-in 0.7 V), an assumption; 480 fF at 0.6 V, 223 fF at 12.3 V
 .param pd_phi = 0.7 pd_grade = {1/3} pd_cj0 = {480f * (1 + 0.6 / 0.7) ** (1 / 3)}
-.func pd_mult(v) {1 / (pd_mfloor * (1 + ln(1 + exp((1 - pow(max(v, 0) / (pd_vbr * (1 + pd_tcbr * (temper - 27))), pd_n)
+.func pd_mult(v) {1 / (pd_mfloor * (1 + ln(1 + exp((1 - pow(min(max(v, 0) / (pd_vbr * (1 + pd_tcbr * (temper - 27))), 1.5), pd_n)
 + - pd_mfloor) / pd_mfloor))))}
 .func pd_cap(vr, area) {area * pd_cj0 / (1 + vr / pd_phi) ** pd_grade}
 * the junction is linear within a run, at the capacitance of the assembly's reverse bias vr: the bias moves by

@@ -462,6 +462,17 @@ Charge-based junction held tia_step past 30 minutes
    where the bias moves by under 1.5 V (3% of the capacitance) over temperature. ``tia_step`` at
    ff_cold then gave 6.03% and 6.98% (``signoff sim``).
 
+Operating point of the cell bench lost at ss_cold
+   ``apd_ictl_cell`` (apd_bias extracted, the other leaves as schematics, the avalanche assembly in the
+   dark at code 16) finds its operating point at ss_cold only by ngspice's transient fallback, which
+   leaves the converter at 2.7 V and apdctl at 0.12 V. An op of the diode's law on the way met
+   5e81 V, past the power's range, and the law now holds v/vbr under 1.5. Scratch copies of the deck
+   failed alike with the converter's integrator at a finite gain of 1e5, with nodesets on the
+   converter's nodes, with 2 and 9.2 uA of primary light, with code 28 and 9.2 uA, and with the
+   offset loop closed by a short. The bench now refuses such a run, and its rows stay pending. The
+   chain's own avalanche benches, with every leaf extracted, solve the same corner's process at
+   -40 C in ``apd_trim``.
+
 Limit out of reach at 150 uA of primary mean
    With 150 uA of primary mean, ``apd_limit`` gave 169.8 uA of diode current at tt: the loop had
    taken the control current to 0.16 uA, and vapd to 8.19 V, the converter's floor, where M is
