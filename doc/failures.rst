@@ -469,9 +469,9 @@ Operating point of the cell bench lost at ss_cold
    5e81 V, past the power's range, and the law now holds v/vbr under 1.5. Scratch copies of the deck
    failed alike with the converter's integrator at a finite gain of 1e5, with nodesets on the
    converter's nodes, with 2 and 9.2 uA of primary light, with code 28 and 9.2 uA, and with the
-   offset loop closed by a short. The bench now refuses such a run, and its rows stay pending. The
-   chain's own avalanche benches, with every leaf extracted, solve the same corner's process at
-   -40 C in ``apd_trim``.
+   offset loop closed by a short. The bench now refuses such a run, and its rows stay pending. With
+   every leaf extracted, the ``apd_trim`` run at ss_hot solved the slow process at -40 C (before
+   the junction became linear).
 
 Limit out of reach at 150 uA of primary mean
    With 150 uA of primary mean, ``apd_limit`` gave 169.8 uA of diode current at tt: the loop had
