@@ -268,7 +268,13 @@ cannot take vapd under the converter's floor: above about 134 uA of primary mean
 1.13 times the primary whatever the loop does, so the row at 150 uA of primary stays open (see the
 row table and ``doc/failures.rst``).
 
-AVALANCHE_FIGURES
+No whole run of ``signoff/viello.toml`` with the avalanche rows had ended when this was written, so
+the row table does not hold them yet. The design's own runs (``signoff sim`` of one bench at one
+corner, on the commits of this work's last hour) gave: the limit loop 65.9 deg at 781 Hz at
+ff_cold and 98 deg at ss_hot; ``tia_step_apd`` 3.7% and 4.6% at ff_cold; ``tia_step`` in the
+specification's assembly 6.0% and 7.0% at ff_cold; the 150 uA case of the limit 170 uA at tt (the
+converter's floor). The trim, the eye, the noise and the optical sensitivity were run on earlier
+states of the cell and are not quoted here.
 
 Curves
 ------
@@ -535,10 +541,11 @@ between the cells stay estimated loads in ``design/viello.spice`` and ``design/o
        40 pF integrator as six tiles of 66.5 um; a substrate ring
      - apd_ictl_code16: the control current in the avalanche assembly with the whole chain, dark,
        trim code 16, at the corner's temperature, 3.0 to 7.0 uA
-     - APD_ICTL_FIGURES
+     - 4.94 uA (tt), 4.87 uA (ss_hot), 4.81 uA (ff_cold), each under 1 nA off; ss_cold open, its
+       operating point found only by the solver's transient fallback (CI run on commit d1e1a14)
 
 The figures come from ``signoff run`` on each cell's configuration in the CI run on commit 274499f,
-apd_bias's from the CI run named under "Avalanche assembly".
+apd_bias's from the CI run on commit d1e1a14.
 
 The extracted wiring on the nets that face a neighbouring cell, from the same run's netlists:
 
