@@ -169,8 +169,8 @@ shot noise's rms at the last CTLE stage over the band), ``apd_sigma_mv``, ``apd_
 ``apd_zt_kohm`` (``|Z_tia A_ctle|`` at 158 MHz). The specification's assembly and its noise rows
 still leave shot noise out, so that gain sets a figure with its shot noise against one without.
 
-At tt (``signoff sim signoff/viello.toml sensitivity --corner tt`` on commit 940e9e9, apd_bias on
-its schematic) the trim picks code 17 (M = 5.195 at 27 C), and the third pass, at 1.89 uA of
+At tt (``signoff sim signoff/viello.toml sensitivity --corner tt`` on commit 940e9e9, when the one
+bench ran both assemblies, with an earlier apd_bias on its schematic and a charge-based junction) the trim picks code 17 (M = 5.195 at 27 C), and the third pass, at 1.89 uA of
 primary mean, ends at ``M`` = 5.249 and ``F(M)`` = 2.50: 3.072 uApp of primary photocurrent, 16.125 uApp
 of diode current, -12.20 dBm OMA against -5.19 dBm in the specification's assembly, a gain of
 7.01 dB. The shot noise is 0.418 mV rms at the last CTLE stage, and ``sigma`` 1.340 mV against
