@@ -469,7 +469,8 @@ Operating point of the cell bench lost at ss_cold
    5e81 V, past the power's range, and the law now holds v/vbr under 1.5. Scratch copies of the deck
    failed alike with the converter's integrator at a finite gain of 1e5, with nodesets on the
    converter's nodes, with 2 and 9.2 uA of primary light, with code 28 and 9.2 uA, and with the
-   offset loop closed by a short. The bench now refuses such a run, and its rows stay pending. With
+   offset loop closed by a short; these are five counted attempts. The bench now refuses such a
+   run, and its rows stay pending. With
    every leaf extracted, the ``apd_trim`` run at ss_hot solved the slow process at -40 C (before
    the junction became linear).
 
@@ -481,7 +482,9 @@ Limit out of reach at 150 uA of primary mean
    also sourced current would need a PMOS drain on apdctl, whose junction to an unpowered n-well
    would sink current from the feedback node and raise vapd while the supply is absent, so it was
    not built. The row stays pending with its figure; ``apd_limit_100`` holds the limit where it can
-   act, with 100 uA of primary.
+   act, with 100 uA of primary. No attempt at the row itself is counted: the runs with 22, 23 and 24
+   reference units each ended at the floor (170.0 uA at tt with 22), which only restates the
+   analysis.
 
 Departures from the plan
 ------------------------
