@@ -1,8 +1,8 @@
 """The avalanche assembly's command benches: the one-point trim at 27 C, then the bench's own runs at that trim.
 
     python3 -m model.avalanche trim     the search, then M at -40, 27 and 85 C, before and after the trim
-    python3 -m model.avalanche limit    the settled diode current with 150 uA of primary mean
-    python3 -m model.avalanche loop     the limit loop's margin at its highest gain, its settling at its lowest
+    python3 -m model.avalanche limit    the settled diode current with 150 and with 100 uA of primary mean
+    python3 -m model.avalanche loop     the limit loop's margin at its highest gain, its settling at its lowest in action
     python3 -m model.avalanche eye      eye_2g5 in the avalanche assembly, 80 uApp of multiplied photocurrent
     python3 -m model.avalanche noise    noise_2g5 in the avalanche assembly
     python3 -m model.avalanche step     tia_step in the avalanche assembly
