@@ -253,8 +253,9 @@ whose M is nearest 5.3. Every avalanche bench trims first, on its corner's proce
 .. figure:: apd_gain.png
 
    M at -40, 27 and 85 C at each corner's process, supply and vfb, at the middle code and after
-   the trim at 27 C, with the gain window of 4.2 to 6.4 shaded (``make apd-plots``, from the
-   ``apd_trim`` run named below).
+   the trim at 27 C, with the gain window of 4.2 to 6.4 shaded (``doc/plot_apd.py`` on the
+   ``apd_trim`` records of the CI run on commit d1e1a14; ``make apd-plots`` makes it from a run of
+   its own). ss_cold and ss_hot lie on one another.
 
 A current limit senses the cancellation sink's current through a 1/16 copy of the sink and a 1/8
 mirror, compares it with a flat reference for 150 uA of mean diode current, integrates the
@@ -268,13 +269,52 @@ cannot take vapd under the converter's floor: above about 134 uA of primary mean
 1.13 times the primary whatever the loop does, so the row at 150 uA of primary stays open (see the
 row table and ``doc/failures.rst``).
 
-No whole run of ``signoff/viello.toml`` with the avalanche rows had ended when this was written, so
-the row table does not hold them yet. The design's own runs (``signoff sim`` of one bench at one
-corner, on the commits of this work's last hour) gave: the limit loop 65.9 deg at 781 Hz at
-ff_cold and 98 deg at ss_hot; ``tia_step_apd`` 3.7% and 4.6% at ff_cold; ``tia_step`` in the
-specification's assembly 6.0% and 7.0% at ff_cold; the 150 uA case of the limit 170 uA at tt (the
-converter's floor). The trim, the eye, the noise and the optical sensitivity were run on earlier
-states of the cell and are not quoted here.
+The benches of the CI run on commit d1e1a14 that had ended when this was written gave, at each
+corner (the trim, the limit and the model; ss_cold and ss_hot trim alike, as the trim and the gain
+run on the corner's process, supply and vfb at -40, 27 and 85 C):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim code
+     - M at -40 / 27 / 85 C
+     - Untrimmed M (code 16)
+     - Diode current, 150 / 100 uA primary
+     - OMA at BER 1e-12, specification's / avalanche assembly
+   * - tt
+     - 16
+     - 5.66 / 5.48 / 5.34
+     - 5.34 to 5.66
+     - 170.2 / 144.9 uA
+     - -5.20 / -12.43 dBm
+   * - ss_cold
+     - 29
+     - 6.06 / 5.41 / 4.99
+     - 2.54 to 2.61
+     - 172.0 / 148.1 uA
+     - -5.26 / -12.65 dBm
+   * - ss_hot
+     - 29
+     - 6.06 / 5.41 / 4.99
+     - 2.54 to 2.61
+     - 170.0 / 126.6 uA
+     - -4.96 / -11.63 dBm
+   * - ff_cold
+     - 6
+     - 4.71 / 5.19 / 5.74
+     - 14.9 to 17.2
+     - 177.3 / 162.1 uA
+     - -4.91 / -11.56 dBm
+
+The gain row's window is 4.2 to 6.4. The avalanche assembly needs 6.6 to 7.4 dB less light than
+the specification's at the same corner, at M = 4.7 to 6.2 at the corner's temperature (the model's
+``apd_gain_m``). The diode current at 150 uA of primary is the converter's floor, over the row's
+165 uA, and stays open. The limit loop's margin, the avalanche eye, noise and step had not ended in
+that run; the design's own runs (``signoff sim`` of one bench at one corner, on the last states of
+the cell) gave the loop 65.9 deg at 781 Hz at ff_cold and 98 deg at ss_hot, and ``tia_step_apd``
+3.7% and 4.6% at ff_cold; their rows' figures at every corner are in the row table once a whole run
+has made them.
 
 Curves
 ------
