@@ -60,6 +60,14 @@ leaves extracted, that run gave at the worst corners, among others:
 - the offset loop's lock after power-up: 139 us (ss_cold), against the project's 200 us;
 - 250 uApp overload at 1.25 Gb/s: 0.70 UI wide (ss_hot), against 0.6 UI.
 
+In the avalanche assembly, the CI run on commit d1e1a14 (its benches that had ended when this was
+written; transistors with every leaf extracted, and the model) gave after the one-point trim at 27 C
+an avalanche gain of 4.71 to 6.06 over -40 to 85 C at every corner, against the project's 4.2 to
+6.4; an optical sensitivity of -11.56 dBm or better against -4.91 dBm or better in the
+specification's assembly (model, 2.5 Gb/s); and a limited diode current of 162.1 uA or less with
+100 uA of primary light. With 150 uA of primary the diode carries 170 to 177 uA, the converter's
+floor, and that row stays open (`signoff/pending`).
+
 The project's own rows hold the model's sensitivity to its design target at the best sampling
 instant and within +-0.1 UI of it, the LA's swing-replica loop to the phase margin that the
 specification sets for the offset loop, the offset loop at one crossed corner, the loop's
