@@ -310,11 +310,13 @@ run on the corner's process, supply and vfb at -40, 27 and 85 C):
 The gain row's window is 4.2 to 6.4. The avalanche assembly needs 6.6 to 7.4 dB less light than
 the specification's at the same corner, at M = 4.7 to 6.2 at the corner's temperature (the model's
 ``apd_gain_m``). The diode current at 150 uA of primary is the converter's floor, over the row's
-165 uA, and stays open. The limit loop's margin, the avalanche eye, noise and step had not ended in
-that run; the design's own runs (``signoff sim`` of one bench at one corner, on the last states of
-the cell) gave the loop 65.9 deg at 781 Hz at ff_cold and 98 deg at ss_hot, and ``tia_step_apd``
-3.7% and 4.6% at ff_cold; their rows' figures at every corner are in the row table once a whole run
-has made them.
+165 uA, and stays open. In the same run the limit loop's margin was 86.9 deg (tt, crossing
+118 Hz), 91.2 (ss_cold), 98.1 (ss_hot) and 65.9 deg (ff_cold, 781 Hz), and it settled within 2% in
+11.5, 19.1, 20.0 and 1.9 ms after the step at 100 uA of primary; ``noise_apd_2g5`` gave 0.667 to
+0.779 uA rms (ff_cold); ``eye_apd_2g5`` 492 mV and 0.917 UI at tt, 443 mV and 0.850 UI at ss_hot,
+514 mV and 0.974 UI at ff_cold, with no bit error. The eye at ss_cold and ``tia_step_apd`` had not
+ended when this was written; the design's own run of ``tia_step_apd`` at ff_cold (``signoff sim``)
+gave 3.7% and 4.6%. The row table holds every corner once a whole run has made it.
 
 Curves
 ------
