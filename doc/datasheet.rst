@@ -314,8 +314,9 @@ the specification's at the same corner, at M = 4.7 to 6.2 at the corner's temper
 118 Hz), 91.2 (ss_cold), 98.1 (ss_hot) and 65.9 deg (ff_cold, 781 Hz), and it settled within 2% in
 11.5, 19.1, 20.0 and 1.9 ms after the step at 100 uA of primary; ``noise_apd_2g5`` gave 0.667 to
 0.779 uA rms (ff_cold); ``eye_apd_2g5`` 492 mV and 0.917 UI at tt, 443 mV and 0.850 UI at ss_hot,
-514 mV and 0.974 UI at ff_cold, with no bit error. The eye at ss_cold and ``tia_step_apd`` had not
-ended when this was written; the design's own run of ``tia_step_apd`` at ff_cold (``signoff sim``)
+514 mV and 0.974 UI at ff_cold, with no bit error. The eye at ss_cold gave no figure: its deck's
+operating point came only from the solver's transient fallback, which the bench refuses, and its
+rows are open. ``tia_step_apd`` had not ended when this was written; the design's own run of ``tia_step_apd`` at ff_cold (``signoff sim``)
 gave 3.7% and 4.6%. The row table holds every corner once a whole run has made it.
 
 Curves

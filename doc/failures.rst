@@ -474,6 +474,13 @@ Operating point of the cell bench lost at ss_cold
    every leaf extracted, the ``apd_trim`` run at ss_hot solved the slow process at -40 C (before
    the junction became linear).
 
+Avalanche eye's operating point lost at ss_cold
+   In the CI run on d1e1a14, ``eye_apd_2g5`` at ss_cold found the operating point of its PRBS deck
+   only by ngspice's transient fallback, and the command refused the run, while the op of the same
+   corner at the trimmed code with DC light (``gain_at``) had solved. The deck's start is the chain's
+   nodeset with vpd at 12.9 V, where the trimmed bias at -40 C is near 12.2 V. No attempt at a fix
+   has been run yet; the rows stay pending.
+
 Limit out of reach at 150 uA of primary mean
    With 150 uA of primary mean, ``apd_limit`` gave 169.8 uA of diode current at tt: the loop had
    taken the control current to 0.16 uA, and vapd to 8.19 V, the converter's floor, where M is
