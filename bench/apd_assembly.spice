@@ -31,6 +31,7 @@ xpd light pd vpd photodiode vr=12.3
 xpdr pdr vpd dark_photodiode vr=12.3
 xload vdds 0 outp outn sampler_load
 
-* a start for the operating point near the balanced loop and the trimmed bias
+* a start for the operating point near the balanced loop and the bias vpd0 that the bench expects: from 12.9 V
+* the eye's op at ss_cold, where the trimmed bias is 12.26 V, found its way only by the transient fallback
 .nodeset v(outp)={vdd-0.12} v(outn)={vdd-0.12} v(vcan)=0.6
-+ v(xdut.xpath.tia_out)=0.73 v(xdut.xpath.tia_ref)=0.73 v(vpd)=12.9
++ v(xdut.xpath.tia_out)=0.73 v(xdut.xpath.tia_ref)=0.73 v(vpd)={vpd0}

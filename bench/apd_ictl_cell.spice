@@ -10,6 +10,7 @@ apd_ictl_cell: the avalanche bias in the avalanche assembly with the whole chain
 .param rate = 1
 .param trim = 16
 .param ripple = 0
+.param vpd0 = 12.9
 
 * dark: code 16 is untrimmed, and at ff_cold it holds the diode past breakdown, where any light runs into
 * the current limit and the figure would be the limit's

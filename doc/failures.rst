@@ -478,8 +478,11 @@ Avalanche eye's operating point lost at ss_cold
    In the CI run on d1e1a14, ``eye_apd_2g5`` at ss_cold found the operating point of its PRBS deck
    only by ngspice's transient fallback, and the command refused the run, while the op of the same
    corner at the trimmed code with DC light (``gain_at``) had solved. The deck's start is the chain's
-   nodeset with vpd at 12.9 V, where the trimmed bias at -40 C is near 12.2 V. No attempt at a fix
-   has been run yet; the rows stay pending.
+   nodeset with vpd at 12.9 V, where the trimmed bias at -40 C is 12.26 V. In a scratch copy of
+   that deck with its analysis cut to the op, a nodeset of vpd at 12.2 V solved the point by source
+   stepping, and the copy as it was fell back to the transient again. Each avalanche deck now starts
+   vpd at the bias that its command expects (``vpd0``: the gain run's vapd for the signal benches,
+   12.9 V elsewhere as before). The whole eye has not been run with it, so the rows stay pending.
 
 Limit out of reach at 150 uA of primary mean
    With 150 uA of primary mean, ``apd_limit`` gave 169.8 uA of diode current at tt: the loop had

@@ -29,6 +29,7 @@ BITS = 5
 MIDDLE = 16
 ROOM = 27.0
 TEMPS = (-40.0, 27.0, 85.0)
+START_VPD = 12.9              # the operating point's start for vpd where the bias is not known yet
 RESPONSIVITY = 51e-6          # primary amperes per volt of light
 MEAN_2G5 = 48.89e-6           # the 80 uApp input's mean, in diode current
 TRIM_PRIMARY = MEAN_2G5 / TARGET_M
@@ -105,7 +106,7 @@ def operating_points(folder, name, code, imean, temps=None):
         tags.append(tag)
     path = body(folder, name, "\n".join(lines) + "\n")
     text = spice.deck(f"{name}: avalanche assembly at trim {code}, {imean * 1e6:.3f} uA primary", path,
-                      params=[("trim", code), ("imean", imean), ("rate", 1), ("ripple", 0)],
+                      params=[("trim", code), ("imean", imean), ("rate", 1), ("ripple", 0), ("vpd0", START_VPD)],
                       csparams=[("imean", imean)])
     log = spice.run(folder, name, text)
     names = ["m", "vapd", "vin", "ictl_ua", "idiode_ua"]
@@ -198,7 +199,7 @@ def cmd_loop(folder):
     path.write_text(path.read_text().replace(".control\n", LOOP_BREAK + ".control\n", 1))
     for _ in range(ENGAGE_TRIES):
         text = spice.deck(f"limit loop at trim {top}, {primary * 1e6:.3f} uA primary", path,
-                          params=[("trim", top), ("imean", primary), ("rate", 1), ("ripple", 0)],
+                          params=[("trim", top), ("imean", primary), ("rate", 1), ("ripple", 0), ("vpd0", START_VPD)],
                           csparams=[("imean", primary)])
         log = spice.run(high, "loop", text, expect=["loop.txt"])
         point = runlog.figures(log, ["m", "vapd", "idiode_ua", "ictl_ua"])
@@ -217,7 +218,7 @@ def cmd_loop(folder):
     path = body(low, "settle", SETTLE_CONTROL.format(end=SETTLE_END), wave=wave)
     imean = REACH_PRIMARY * (1 + STEP)
     text = spice.deck(f"limit loop settling at trim {code}", path,
-                      params=[("trim", code), ("imean", imean), ("rate", 1), ("ripple", 0)])
+                      params=[("trim", code), ("imean", imean), ("rate", 1), ("ripple", 0), ("vpd0", START_VPD)])
     spice.run(low, "settle", text, expect=["settle.txt"])
     record = read(low / "settle.txt", ["time", "idiode"])
     time, current = record[:, 0], np.abs(record[:, 1])
@@ -249,7 +250,7 @@ def signal_bench(folder, deck, expect=(), rates=(None,)):
         run.mkdir(parents=True, exist_ok=True)
         path = run / f"{deck}.body.spice"
         path.write_text(rest)
-        params = [("trim", code), ("mgain", point["m"]), ("ripple", RIPPLE)]
+        params = [("trim", code), ("mgain", point["m"]), ("ripple", RIPPLE), ("vpd0", point["vapd"])]
         params += [] if rate is None else [("rate", rate)]
         text = spice.deck(f"{title}; trim {code}, m {point['m']:.4f}" + ("" if rate is None else f", rate {rate}"),
                           path, params=params)

@@ -62,7 +62,7 @@ def apd_block_runs(folder, code, primary):
     f1, count = frontend.lines(rate)
     text = spice.deck(f"front end, avalanche assembly at trim {code}, {primary * 1e6:.3f} uA primary mean",
                       "bench/apd_small_signal.spice",
-                      params=[("imean", primary), ("rate", setting), ("trim", code), ("ripple", 0)],
+                      params=[("imean", primary), ("rate", setting), ("trim", code), ("ripple", 0), ("vpd0", 12.9)],
                       csparams=[("imean", primary), ("f1", f1), ("lines", count), ("fstop", f1 * count),
                                 ("fband", rate), ("ffull", frontend.FULL_BAND)])
     log = spice.run(folder, "frontend", text,
