@@ -27,6 +27,8 @@ lhold vcan_ota vcan 1g
 
 .control
 set num_threads=1
+* noopiter: as in the offset bench
+option noopiter
 save i(vsense) v(apdctl) v(vcan) v(vpd) i(v.xpd.vsense)
 op
 let ictl_ua = i(vsense) * 1e6

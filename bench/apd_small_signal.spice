@@ -12,6 +12,8 @@ xdut vdd 0 pd pdr rate apd trim0 trim1 trim2 trim3 trim4 apdctl outp outn vcan v
 
 .control
 set num_threads=1
+* noopiter: as in the offset bench
+option noopiter
 * spice's default tolerance, as the analysis is linear: at 1e-4 the closed loop's operating point was missed in slow, cold cases
 option reltol=1e-3
 set wr_singlescale

@@ -12,6 +12,8 @@ xdut vdd 0 pd pdr rate apd trim0 trim1 trim2 trim3 trim4 apdctl outp outn vcan v
 .control
 set num_threads=1
 save v(outp) v(outn) i(vdd)
+* klu: the extracted chain's transient 1.5 times quicker than with sparse, the same supply current to 7 digits over 6 ns at tt
+option klu
 tran 1p $&prbs7_2g5_stop 0 5p
 let vdiff = v(outp) - v(outn)
 set wr_singlescale

@@ -13,7 +13,11 @@ xdut vdd 0 pd pdr rate apd trim0 trim1 trim2 trim3 trim4 apdctl outp outn vcan v
 
 .control
 set num_threads=1
+* noopiter: as in the offset bench
+option noopiter
 save v(outp) v(outn) i(vdd) v(vpd) i(v.xpd.vsense) v(light)
+* klu: the extracted chain's transient 1.5 times quicker than with sparse, the same supply current to 7 digits over 6 ns at tt
+option klu
 tran 1p $&prbs7_2g5_stop 0 5p
 let vdiff = v(outp) - v(outn)
 set wr_singlescale

@@ -10,6 +10,8 @@ xdut vdd 0 pd pdr rate apd trim0 trim1 trim2 trim3 trim4 apdctl outp outn vcan v
 
 .control
 set num_threads=1
+* noopiter: as in the offset bench
+option noopiter
 * spice's default tolerance, as the analysis is linear, as in noise_2g5
 option reltol=1e-3
 op

@@ -13,6 +13,8 @@ lhold vcan_ota vcan 1g
 
 .control
 set num_threads=1
+* noopiter: straight to gmin stepping; the chain's first Newton fails in most runs, and after it the ss_cold op fell to the transient fallback
+option noopiter
 op
 let vout_mv = (v(outp) - v(outn)) * 1e3
 echo "vout_mv = $&vout_mv"

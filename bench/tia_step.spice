@@ -13,7 +13,10 @@ xdut vdd 0 pd pdr rate apd trim0 trim1 trim2 trim3 trim4 apdctl outp outn vcan v
 .control
 set num_threads=1
 save v(xdut.xpath.tia_out) v(xdut.xpath.xtia.rout)
-tran 2p 16n
+* klu: the extracted chain's transient 1.5 times quicker than with sparse, the same supply current to 7 digits over 6 ns at tt
+option klu
+* at most 5 ps a step, as in the eyes (2 ps before)
+tran 5p 16n
 let mb = (time ge 1n) and (time le 3n)
 let mr = (time ge 3n) and (time le 13n)
 let mf = (time ge 12.5n) and (time le 13n)

@@ -86,10 +86,11 @@ def sar(measure, target=TARGET_M, bits=BITS):
 
 
 def body(folder, name, control, fixture="apd_chain.spice", wave=""):
-    """A deck's body in the run folder: the avalanche assembly, the light and the receiver, then the control."""
+    """A deck's body in the run folder: the avalanche assembly, the light and the receiver, then the control, whose
+    operating points go straight to gmin stepping (noopiter), as in the offset bench."""
     path = Path(folder) / f"{name}.body.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(FIXTURE.format(fixture=fixture, wave=wave) + ".control\nset num_threads=1\n" + control + ".endc\n.end\n")
+    path.write_text(FIXTURE.format(fixture=fixture, wave=wave) + ".control\nset num_threads=1\noption noopiter\n" + control + ".endc\n.end\n")
     return path
 
 
@@ -172,6 +173,7 @@ iinject fb 0 dc 0 ac 1
 """
 
 SETTLE_CONTROL = """option reltol=1e-3
+option klu
 save i(v.xpd.vsense)
 tran 20u {end:g} 0 20u
 let idiode = i(v.xpd.vsense)
