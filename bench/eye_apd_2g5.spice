@@ -16,8 +16,8 @@ set num_threads=1
 * noopiter: as in the offset bench
 option noopiter
 save v(outp) v(outn) i(vdd) v(vpd) i(v.xpd.vsense) v(light)
-* klu: the extracted chain's transient 1.5 times quicker than with sparse, the same supply current to 7 digits over 6 ns at tt
-option klu
+* spice's default tolerance, as in the linear benches: at 1e-4 the op at ss_cold came only from the transient fallback
+option reltol=1e-3
 tran 1p $&prbs7_2g5_stop 0 5p
 let vdiff = v(outp) - v(outn)
 set wr_singlescale

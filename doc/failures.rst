@@ -147,8 +147,16 @@ Operating point lost in two offset samples with every leaf drawn
    25; nodesets for the OTA's drains and inputs near the balanced loop lost sample 30's first op as
    well; 50 gmin steps and 50 source steps from the start lost both. The fallback's figure at
    sample 25 (-0.194 uA) differs from the one that a converged AC op gave in the second attempt
-   (-0.204 uA), which is why the refusal stays. The row stands in ``signoff/pending`` with the
-   other 238 samples' worst, -0.74 uA at 3 sigma (ss_cold, 2.5 Gb/s), against +-2 uA.
+   (-0.204 uA), which is why the refusal stays. The row stood in ``signoff/pending`` with the
+   other 238 samples' worst, -0.74 uA at 3 sigma (ss_cold, 2.5 Gb/s), against +-2 uA. In the CI
+   run on d1e1a14 (the photodiode's dark dummy added) a third sample failed alike, ss_cold at
+   2.5 Gb/s, sample 6.
+
+   Mend: the offset bench sets ``noopiter`` (see "Operating point of the cell bench lost at
+   ss_cold" under Avalanche bias). Run on the three failed samples' decks it solved each (sample 6:
+   -0.261 uA, where the refused fallback had given 30.4 uA), and in the CI run on c8120a3 all 240
+   samples were measured, so the row left the pending list. ``noopiter`` is not set for every bench:
+   on the oc_loop grid above it left misses of its own.
 
 A loop of the wrong sign gave no margin at all
    With the OTA inputs swapped the operating point rails instead of balancing, so the returned
@@ -469,10 +477,16 @@ Operating point of the cell bench lost at ss_cold
    5e81 V, past the power's range, and the law now holds v/vbr under 1.5. Scratch copies of the deck
    failed alike with the converter's integrator at a finite gain of 1e5, with nodesets on the
    converter's nodes, with 2 and 9.2 uA of primary light, with code 28 and 9.2 uA, and with the
-   offset loop closed by a short; these are five counted attempts. The bench now refuses such a
-   run, and its rows stay pending. With
-   every leaf extracted, the ``apd_trim`` run at ss_hot solved the slow process at -40 C (before
-   the junction became linear).
+   offset loop closed by a short; these are five counted attempts. The bench refuses such a run.
+   With every leaf extracted, the ``apd_trim`` run at ss_hot solved the slow process at -40 C
+   (before the junction became linear).
+
+   Mend: the bench's control sets ``noopiter``, so that the solver skips its first Newton from the
+   start and goes straight to gmin stepping, which then converges. The first Newton failed in almost
+   every run of the chain (230 of the 240 offset runs in the CI run on d1e1a14 went on to gmin
+   stepping), and the point that it left was what the stepping could not leave at ss_cold. In the
+   CI run on c8120a3 the cell's configuration ended SIGNOFF PASS: 3.50 uA at ss_cold, 4.94 at tt,
+   4.87 at ss_hot and 4.81 at ff_cold, and at most 0.89 nA off or unpowered.
 
 Avalanche eye's operating point lost at ss_cold
    In the CI run on d1e1a14, ``eye_apd_2g5`` at ss_cold found the operating point of its PRBS deck
@@ -482,19 +496,48 @@ Avalanche eye's operating point lost at ss_cold
    that deck with its analysis cut to the op, a nodeset of vpd at 12.2 V solved the point by source
    stepping, and the copy as it was fell back to the transient again. Each avalanche deck now starts
    vpd at the bias that its command expects (``vpd0``: the gain run's vapd for the signal benches,
-   12.9 V elsewhere as before). The whole eye has not been run with it, so the rows stay pending.
+   12.9 V elsewhere as before).
+
+   That start was not enough: in the CI run on c8120a3 the ss_cold eye fell back again, and so did
+   ``tia_step_apd`` at ss_cold in the run on d1e1a14. Three attempts on the ss_cold eye deck of
+   that run, cut to its op: the start at 12.26 V with ``noopiter`` (fallback); without it (fallback);
+   every node started at the converged op of the gain run, 564 nodesets written by ``wrnodev``
+   (fallback). The op solved only at spice's default ``reltol=1e-3``, by source stepping, as the
+   op runs of the avalanche commands and the linear benches already set. Mend: ``eye_apd_2g5`` and
+   ``tia_step_apd`` run at ``reltol=1e-3``. At tt this moved the eye from 492.09 to 492.11 mV at
+   0.9169 UI, and the overshoots not at all to four digits (2.986% and 4.112%); at ss_cold the eye
+   gave 317.9 mV and 0.913 UI and the step 2.20% and 2.73% (``signoff sim``).
 
 Limit out of reach at 150 uA of primary mean
    With 150 uA of primary mean, ``apd_limit`` gave 169.8 uA of diode current at tt: the loop had
    taken the control current to 0.16 uA, and vapd to 8.19 V, the converter's floor, where M is
    1.13. A control pin that only sinks cannot bring vapd under the floor, so above about 134 uA of
-   primary the diode current is the primary times 1.12 or more whatever the loop does. A pin that
-   also sourced current would need a PMOS drain on apdctl, whose junction to an unpowered n-well
-   would sink current from the feedback node and raise vapd while the supply is absent, so it was
-   not built. The row stays pending with its figure; ``apd_limit_100`` holds the limit where it can
-   act, with 100 uA of primary. No attempt at the row itself is counted: the runs with 22, 23 and 24
-   reference units each ended at the floor (170.0 uA at tt with 22), which only restates the
-   analysis.
+   primary the diode current is the primary times 1.12 or more whatever the loop does. At ss_hot
+   (``signoff sim`` on the schematic) the steal left 0.78 uA of control current, with its gate at
+   the top of the 1.08 V supply, and vapd at 8.66 V gave 170.0 uA; with the whole current taken the
+   floor there would give about 163 uA, but the other corners would still miss. A pin that
+   also sources current must bring vapd 0.34 V (tt), 0.65 V (ss_cold) and 0.97 V (ff_cold) under the
+   floor for M = 1.1, by the diode's law with the anode at 0.68 V, so it must source up to 1 uA into
+   the feedback node, and still hold the feedback node within 10 nA while the supply is absent
+   (``apd_ictl_unpowered``). Three attempts, the second and third in scratch decks on the kit's
+   corner models with the feedback node held at the corner's vfb:
+
+   1. The limit's reference at 22, 23 and 24 units (the design keeps 22): each ``apd_limit`` run at
+      tt ended at the floor, 170.0 uA with 22. A lower reference cannot help either, since the
+      control current is already near zero there.
+   2. An NMOS from vdd to apdctl, 20 um by 0.13 um, its gate at vdd, its most: 8.0 uA at tt and
+      112 uA at ff_cold, but 1.9 nA at ss_cold, where vdd less vfb is 0.30 V and the body effect
+      raises the threshold, against 0.65 uA needed.
+   3. A PMOS from vdd to apdctl, 2 um by 1 um, its well on vdd, its gate held at apdctl: with the
+      supply absent its drain junction conducts from the feedback node, 24 nA at ss_cold, 0.12 uA
+      at ff_cold, 1.6 uA at tt and 23 uA at ss_hot, against 10 nA.
+
+   The row stays pending with its figure; ``apd_limit_100`` holds the limit where it can act, with
+   100 uA of primary. The route left is the third attempt's PMOS in an n-well switched to the
+   higher of vdd and apdctl, its gate held at that well while apd is low: in the same scratch
+   decks, with the supply absent it drew 7 to 69 pA from the feedback node over the four corners.
+   It needs a second output quadrant in the limit (the integrator's output driving the source once
+   the sink is taken to zero) and a new n-well island in the drawn cell; neither is built.
 
 Departures from the plan
 ------------------------

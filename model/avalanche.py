@@ -173,7 +173,6 @@ iinject fb 0 dc 0 ac 1
 """
 
 SETTLE_CONTROL = """option reltol=1e-3
-option klu
 save i(v.xpd.vsense)
 tran 20u {end:g} 0 20u
 let idiode = i(v.xpd.vsense)
