@@ -269,9 +269,9 @@ cannot take vapd under the converter's floor: above about 134 uA of primary mean
 1.13 times the primary whatever the loop does, so the row at 150 uA of primary stays open (see the
 row table and ``doc/failures.rst``).
 
-The benches of the CI run on commit d1e1a14 that had ended when this was written gave, at each
-corner (the trim, the limit and the model; ss_cold and ss_hot trim alike, as the trim and the gain
-run on the corner's process, supply and vfb at -40, 27 and 85 C):
+The CI run on commit 26b2600 gave, at each corner (the trim, the limit and the model; ss_cold and
+ss_hot trim alike, as the trim and the gain run on the corner's process, supply and vfb at -40, 27
+and 85 C):
 
 .. list-table::
    :header-rows: 1
@@ -313,11 +313,11 @@ the specification's at the same corner, at M = 4.7 to 6.2 at the corner's temper
 165 uA, and stays open. In the same run the limit loop's margin was 86.9 deg (tt, crossing
 118 Hz), 91.2 (ss_cold), 98.1 (ss_hot) and 65.9 deg (ff_cold, 781 Hz), and it settled within 2% in
 11.5, 19.1, 20.0 and 1.9 ms after the step at 100 uA of primary; ``noise_apd_2g5`` gave 0.667 to
-0.779 uA rms (ff_cold); ``eye_apd_2g5`` 492 mV and 0.917 UI at tt, 443 mV and 0.850 UI at ss_hot,
-514 mV and 0.974 UI at ff_cold, with no bit error. The eye at ss_cold gave no figure: its deck's
-operating point came only from the solver's transient fallback, which the bench refuses, and its
-rows are open. ``tia_step_apd`` had not ended when this was written; the design's own run of ``tia_step_apd`` at ff_cold (``signoff sim``)
-gave 3.7% and 4.6%. The row table holds every corner once a whole run has made it.
+0.779 uA rms (ff_cold); ``eye_apd_2g5`` 492 mV and 0.917 UI at tt, 318 mV and 0.913 UI at ss_cold,
+443 mV and 0.850 UI at ss_hot, 514 mV and 0.974 UI at ff_cold, with no bit error; and
+``tia_step_apd`` at most 3.75% on the main TIA and 4.66% on the replica (ff_cold, 2.5 Gb/s). The
+avalanche eye and step run at spice's default tolerance of 1e-3, at which alone their operating
+point at ss_cold solved; at tt the eye moved by 0.02 mV from its run at 1e-4. The row table holds every row at every corner.
 
 Curves
 ------
@@ -362,7 +362,7 @@ corner where the row sets no limit, and "open" a row of ``signoff/pending`` that
 without a figure; its reason there gives its best one. ``oc_loop_stability_ss_cold_hv`` is the offset loop at the
 ss_cold devices, passives and temperature with the supply raised to 1.32 V. The values are those
 of one ``signoff run signoff/viello.toml`` on the sources of this version, which ended SIGNOFF
-OPEN with the offset row alone open, written into the table by ``make table`` (``doc/rows.py``). The line above the table names
+OPEN with ``apd_limit`` alone open, written into the table by ``make table`` (``doc/rows.py``). The line above the table names
 the cells that the run extracted, and each row's source counts them.
 
 .. include:: rows.rst
@@ -584,11 +584,10 @@ between the cells stay estimated loads in ``design/viello.spice`` and ``design/o
        40 pF integrator as six tiles of 66.5 um; a substrate ring
      - apd_ictl_code16: the control current in the avalanche assembly with the whole chain, dark,
        trim code 16, at the corner's temperature, 3.0 to 7.0 uA
-     - 4.94 uA (tt), 4.87 uA (ss_hot), 4.81 uA (ff_cold), each under 1 nA off; ss_cold open, its
-       operating point found only by the solver's transient fallback (CI run on commit d1e1a14)
+     - 4.94 uA (tt), 3.50 uA (ss_cold), 4.87 uA (ss_hot), 4.81 uA (ff_cold), each under 1 nA off
 
 The figures come from ``signoff run`` on each cell's configuration in the CI run on commit 274499f,
-apd_bias's from the CI run on commit d1e1a14.
+apd_bias's from the CI run on commit 26b2600.
 
 The extracted wiring on the nets that face a neighbouring cell, from the same run's netlists:
 

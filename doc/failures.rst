@@ -5,9 +5,9 @@ Each failure met while the first cut of the receiver was designed, with its caus
 block runs were made in scratch decks on the kit's corner models; the chain runs are the project's
 benches through ``signoff sim``. With tia_core and ota_pair alone extracted every row of the
 specification was met in one ``signoff run signoff/viello.toml`` that ended SIGNOFF PASS. With all
-six leaves extracted one row is open: ``offset``, whose value is met but 2 of its 240 mismatch runs
-find their operating point only by the solver's transient fallback; its three attempts are counted
-under "Operating point lost in two offset samples with every leaf drawn". Figures in this log are
+seven leaves extracted every row of the specification is met, and one of the project's rows is
+open: ``apd_limit``, the avalanche assembly's diode current at 150 uA of primary light, whose
+three attempts are counted under "Limit out of reach at 150 uA of primary mean". Figures in this log are
 the values of their time, from the runs that each entry names; the current figures of every row are
 in ``doc/rows.rst``.
 
@@ -538,6 +538,32 @@ Limit out of reach at 150 uA of primary mean
    decks, with the supply absent it drew 7 to 69 pA from the feedback node over the four corners.
    It needs a second output quadrant in the limit (the integrator's output driving the source once
    the sink is taken to zero) and a new n-well island in the drawn cell; neither is built.
+
+Sign-off time
+-------------
+
+CI stopped at its two hours
+   With the avalanche benches added, CI stopped the run on d1e1a14 at its limit of 7200 s. On this
+   machine the same run's spec check of ``signoff/viello.toml`` alone took 7760 s on 8 cores, about
+   56,600 core-seconds of runs by their folders' file times, 16,400 of them the avalanche commands.
+   A chain run's time is mostly its transient at a fixed largest step, and each operating point
+   first spent about 8 s in a Newton run that failed. Mends, each checked against the runs before:
+
+   - the 1.25 Gb/s eye and overload at 10 ps steps, 80 to the bit as at 2.5 Gb/s: each eye within
+     0.1 mV and 0.0001 UI of its 5 ps run, about 2.6 times quicker;
+   - ``tia_step`` and ``tia_step_apd`` at 5 ps steps in place of 2 ps: 0.01 to 0.03 points more
+     overshoot;
+   - KLU in place of the sparse solver for the specification's assembly's transients: the 2.5 Gb/s
+     eyes and the supply current the same to every printed digit, the transient about 1.5 times
+     quicker. In the avalanche decks KLU lost the operating point (the eye at tt, ss_cold and
+     ff_cold, the step at ff_cold, the limit's settling at ss_cold), so they keep sparse;
+   - ``noopiter`` in the offset and avalanche decks (the mends above), 38 to 25 s an offset run;
+   - the project's rows ordered by their runs' length, longest first, so that the short ones fill
+     the last free cores.
+
+   In the CI run on 26b2600 on this machine ``.ci/run`` took 5752 s in all: the spec check of
+   ``signoff/viello.toml`` 4803 s, its runs about 38,100 core-seconds (14,800 of them the avalanche
+   commands), and its faults check 698 s.
 
 Departures from the plan
 ------------------------

@@ -197,8 +197,10 @@ What the model leaves out
 Figures
 -------
 
-From the ``sensitivity`` bench (all four corners) and the ``model_check`` bench (tt) of the run that
-made ``doc/rows.rst`` (``signoff run signoff/viello.toml`` on commit 274499f), with every drawn cell extracted. The
+From the ``sensitivity`` bench (all four corners) and the ``model_check`` bench (tt) of the CI run on
+commit 274499f (``signoff run signoff/viello.toml``), with every drawn cell then extracted, before the
+avalanche mode added the replica's dark diode and the TIA's restore switches; the rows' current
+figures are in ``doc/rows.rst``. The
 rows ``sensitivity_2g5``, ``sensitivity_target`` and ``sensitivity_window`` hold the first two
 columns; the others are printed beside them.
 

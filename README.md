@@ -49,24 +49,24 @@ own benches make at each corner on the same netlists.
 Every row, the specification's and the project's own, is in one generated table, `doc/rows.rst`,
 with its worst figure at each corner, the cells that the run extracted, and the commit and date of
 the run that made it: the `signoff run signoff/viello.toml` of the CI run named there, at tt,
-ss_cold, ss_hot and ff_cold, which ended SIGNOFF OPEN with one open item (below). With all six
+ss_cold, ss_hot and ff_cold, which ended SIGNOFF OPEN with one open item (below). With all seven
 leaves extracted, that run gave at the worst corners, among others:
 
 - 2.5 Gb/s eye at 80 uApp: 346 mV (ss_cold) and 0.817 UI (ss_hot), against 200 mV and 0.6 UI;
 - input-referred noise at 2.5 Gb/s: 0.78 uA rms (ff_cold), against 1.2 uA;
-- offset after cancellation: -0.74 uA at 3 sigma (ss_cold) in the 238 of 240 mismatch runs that
-  were measured, against 2 uA;
+- offset after cancellation: -0.64 uA at 3 sigma (ss_cold), over all 240 mismatch runs, against
+  2 uA;
 - sensitivity at 2.5 Gb/s: 16.5 uApp (model, ff_cold), against 80 uApp;
 - the offset loop's lock after power-up: 139 us (ss_cold), against the project's 200 us;
 - 250 uApp overload at 1.25 Gb/s: 0.70 UI wide (ss_hot), against 0.6 UI.
 
-In the avalanche assembly, the CI run on commit d1e1a14 (its benches that had ended when this was
-written; transistors with every leaf extracted, and the model) gave after the one-point trim at 27 C
-an avalanche gain of 4.71 to 6.06 over -40 to 85 C at every corner, against the project's 4.2 to
-6.4; an optical sensitivity of -11.56 dBm or better against -4.91 dBm or better in the
-specification's assembly (model, 2.5 Gb/s); and a limited diode current of 162.1 uA or less with
-100 uA of primary light. With 150 uA of primary the diode carries 170 to 177 uA, the converter's
-floor, and that row stays open (`signoff/pending`).
+In the avalanche assembly the same run (transistors with every leaf extracted, and the model) gave
+after the one-point trim at 27 C an avalanche gain of 4.71 to 6.06 over -40 to 85 C at every
+corner, against the project's 4.2 to 6.4; an optical sensitivity of -11.56 dBm or better against
+-4.91 dBm or better in the specification's assembly (model, 2.5 Gb/s); an eye of 318 mV and
+0.850 UI or more at 80 uApp of multiplied photocurrent with the converter's ripple; and a limited
+diode current of 162.1 uA or less with 100 uA of primary light. With 150 uA of primary the diode
+carries 170 to 177 uA, near the converter's floor, and that row stays open (`signoff/pending`).
 
 The project's own rows hold the model's sensitivity to its design target at the best sampling
 instant and within +-0.1 UI of it, the LA's swing-replica loop to the phase margin that the
@@ -74,8 +74,8 @@ specification sets for the offset loop, the offset loop at one crossed corner, t
 acquisition from power-up and after steps of light, and the 250 uApp overload at both rates.
 
 Each drawn cell has its own rows, made by `signoff run` on its configuration at every corner in
-the CI run on commit 274499f, with that cell extracted and the rest of the chain around it as
-schematics:
+the CI run on commit 274499f (apd_bias's in the CI run on commit 26b2600), with that cell
+extracted and the rest of the chain around it as schematics:
 
 | Configuration | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|---|
@@ -87,10 +87,12 @@ schematics:
 | signoff/offset_amplifier.toml | sense_corner, -3 dB corner from the LA output to the OTA's inputs | 4 to 9 MHz | 4.49 MHz | ss_hot | offset_amplifier extracted, the rest of the chain schematic |
 | signoff/bias.toml | bias_current_low, least of the four outputs | at least 26.97 uA | 29.96 uA | ss_cold | bias extracted, the rest of the chain schematic |
 | signoff/bias.toml | bias_current_high, greatest of the four outputs | at most 56.68 uA | 51.53 uA | ss_hot | bias extracted, the rest of the chain schematic |
+| signoff/apd_bias.toml | apd_ictl_code16, the control current in the avalanche assembly, dark, trim code 16 | 3 to 7 uA | 3.50 uA | ss_cold | apd_bias extracted, the rest of the chain schematic |
+| signoff/apd_bias.toml | apd_ictl_off and apd_ictl_unpowered, the control current with apd low and with the supply absent | within 10 nA | 0.89 nA | ss_hot | apd_bias extracted, the rest of the chain schematic |
 
-One item stands in `signoff/pending`: the offset row, because 2 of its 240 mismatch runs (ss_cold
-and ss_hot, 1.25 Gb/s) find the closed loop's operating point only by ngspice's transient fallback,
-which the bench refuses; three attempts at the solver are in `doc/failures.rst`. Outside CI, `make crossed` runs each block's shortest bench
+One item stands in `signoff/pending`: `apd_limit`, the avalanche assembly's diode current at
+150 uA of primary light, which a control pin that only sinks cannot bring under 165 uA; its three
+attempts and the route left, a source in a switched n-well, are in `doc/failures.rst`. Outside CI, `make crossed` runs each block's shortest bench
 and the chain's eyes and noise at ten corners that cross the locked ones (`crossed/corners.toml`),
 and `make op-grid` solves the closed loop over every corner, five supplies and five photocurrents;
 their results are in the datasheet's section on crossed corners.
