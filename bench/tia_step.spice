@@ -15,7 +15,7 @@ set num_threads=1
 save v(xdut.xpath.tia_out) v(xdut.xpath.xtia.rout)
 * klu: the extracted chain's transient 1.5 times quicker than with sparse, the same supply current to 7 digits over 6 ns at tt
 option klu
-* at most 5 ps a step, as in the eyes; 2 ps gave 0.02 to 0.03 points less overshoot at 2.5 Gb/s
+* at most 5 ps a step, as in the eyes; 2 ps gave 0.01 to 0.03 points less overshoot at 2.5 Gb/s
 tran 5p 16n
 let mb = (time ge 1n) and (time le 3n)
 let mr = (time ge 3n) and (time le 13n)

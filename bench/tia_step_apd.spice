@@ -21,7 +21,7 @@ option noopiter
 save v(xdut.xpath.tia_out) v(xdut.xpath.xtia.rout) v(vpd)
 * spice's default tolerance, as in the linear benches: at 1e-4 the op at ss_cold came only from the transient fallback
 option reltol=1e-3
-* at most 5 ps a step, as in the eyes; 2 ps gave 0.02 to 0.03 points less overshoot at 2.5 Gb/s
+* at most 5 ps a step, as in the eyes; 2 ps gave 0.01 to 0.03 points less overshoot at 2.5 Gb/s
 tran 5p 16n
 let mb = (time ge 1n) and (time le 3n)
 let mr = (time ge 3n) and (time le 13n)
